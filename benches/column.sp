@@ -1,0 +1,70 @@
+* column: every channel stepped in record mode, then in fast mode
+.include $ROOT/benches/fixture.inc
+
+* STEPS
+* Levels a, b, c stay within +-5 mV, with steps of both signs and unequal sizes.
+.param t1=75.5u tmode=140u t2=188.5u
+.param a1=-5m b1=5m c1=-3m a2=5m b2=-5m c2=2m a3=-2m b3=4m c3=-4m a4=3m b4=-5m c4=5m
+.param a5=0 b5=5m c5=-5m a6=4m b6=-1m c6=3m a7=-5m b7=1m c7=-2m a8=2m b8=-4m c8=4m
+
+.save v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out_int) v(frame) v(strobe) v(mode)
++ v(tissue) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7) v(s8) v(vdd) v(vddp) i(vdd) i(vddp) i(vdump)
+.tran 20n 242u
+
+.control
+run
+wrdata column_waves.dat v(out1) v(out4) v(out5) v(out_int) v(frame) v(strobe) v(mode)
+
+* FRAME EDGES
+meas tran f3 when v(frame)=0.6 rise=4
+meas tran f4 when v(frame)=0.6 rise=5
+meas tran f6 when v(frame)=0.6 rise=7
+meas tran g1 when v(frame)=0.6 rise=8
+meas tran g2 when v(frame)=0.6 rise=9
+meas tran g3 when v(frame)=0.6 rise=10
+meas tran g7 when v(frame)=0.6 rise=14
+let record_frame_us = (f4 - f3) * 1e6
+let fast_frame_us = (g2 - g1) * 1e6
+print record_frame_us fast_frame_us
+
+* READS
+* a before the record step, b three frames after it, c before the fast step, d three frames after it
+let ta = f3 - 1.2u
+let tb = f6 + 1u
+let tc = g3 - 1.2u
+let td = g7 + 0.5u
+let channels_ok = 0
+foreach k 1 2 3 4 5 6 7 8
+  meas tran out_a$k find v(out$k) at=$&ta
+  meas tran out_b$k find v(out$k) at=$&tb
+  meas tran out_c$k find v(out$k) at=$&tc
+  meas tran out_d$k find v(out$k) at=$&td
+  meas tran in_a$k find v(s$k) at=$&ta
+  meas tran in_b$k find v(s$k) at=$&tb
+  meas tran in_c$k find v(s$k) at=$&tc
+  meas tran in_d$k find v(s$k) at=$&td
+  let record_gain$k = (out_b$k - out_a$k) / (in_b$k - in_a$k)
+  let fast_gain$k = (out_d$k - out_c$k) / (in_d$k - in_c$k)
+  let in_range$k = (out_a$k gt 0.05) & (out_a$k lt 0.7) & (out_b$k gt 0.05) & (out_b$k lt 0.7) & (out_c$k gt 0.05) & (out_c$k lt 0.7) & (out_d$k gt 0.05) & (out_d$k lt 0.7)
+  let follows$k = (record_gain$k lt -5) & (record_gain$k gt -20) & (fast_gain$k lt -5) & (fast_gain$k gt -20) & (in_range$k gt 0.5)
+  print record_gain$k fast_gain$k follows$k
+  let channels_ok = channels_ok + follows$k
+end
+
+* MODE CHECK
+* The fast frames must be 12.5 us long, or the fast reads are not in fast mode.
+let mode_ok = (record_frame_us gt 24.9) & (record_frame_us lt 25.1) & (fast_frame_us gt 12.4) & (fast_frame_us lt 12.6)
+if mode_ok lt 0.5
+  echo "Error: the sequencer did not run 25 us record frames and then 12.5 us fast frames"
+  let channels_ok = 0
+end
+print channels_ok
+
+* POWER
+* Record mode, VDDP and VDD only: the dump current is not credited.
+let supply_w = -v(vddp) * i(vddp) - v(vdd) * i(vdd)
+meas tran power_w avg supply_w from=$&f3 to=$&f4
+let power_uw = power_w * 1e6
+print power_uw
+.endc
+.end

@@ -1,0 +1,67 @@
+.subckt bias_gen IREF VB VPR VC2 VCG VSNK VSF VRST VRST_S VDMP VBP VDDP VDD VSS
+
+* REFERENCE MIRROR
+xn0 IREF IREF VSS VSS sg13_hv_nmos w=7.2u l=8u ng=2 ; gm/ID 8 at L 8u: 0.278 uA/um (tt), 2 uA
+xn1 VB IREF VSS VSS sg13_hv_nmos w=3.6u l=8u ng=1
+xn2 VC2 IREF VSS VSS sg13_hv_nmos w=3.6u l=8u ng=1
+xn3 VBP IREF VSS VSS sg13_hv_nmos w=7.2u l=8u ng=2
+
+* PIXEL REPLICA, VB
+* M1 and M2 at a quarter of the pixel width, M1 held at the pixel's VSD
+xp1 P1 VB VDDP VDDP sg13_hv_pmos w=9.125u l=1.1u ng=1
+xp2 VB VC2 P1 VDDP sg13_hv_pmos w=6.5u l=0.45u ng=1
+
+* CASCODE REPLICA, VC2
+xrc2 VDDP P2 VSS rppd w=0.5u l=60.2u b=7 ; 250 kOhm, 0.25 V at 1 uA
+xp3 VC2 VC2 P2 VDDP sg13_hv_pmos w=6.5u l=0.45u ng=1
+
+* SINK REPLICA, VSNK
+* A whole pixel replica feeds the sink replica, so the sink follows the pixel current.
+xp4 P4 VB VDDP VDDP sg13_hv_pmos w=9.125u l=1.1u ng=1
+xp5 VSNK VC2 P4 VDDP sg13_hv_pmos w=6.5u l=0.45u ng=1
+xn4 VSNK VSNK YS YS sg13_lv_nmos w=4u l=1u ng=1 ; holds the replica drain near VRST
+xn5 YS VSNK VSS VSS sg13_hv_nmos w=3.6u l=8u ng=1
+
+* PSEUDO-RESISTOR BIASES, VPR AND VSF
+* Each replica has a thousand pseudo-resistor fingers at 0.1 nA, so a finger in a pixel or in the
+* sink filter carries 0.1 pA and shows about Ut / 0.1 pA.
+xp12 NA VBP VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1 ; about 50 nA
+xn10 NA NA VSS VSS sg13_hv_nmos w=132u l=8u ng=440
+xn11 VPR NA VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+xp13 VPR VPR VB VB sg13_hv_pmos w=150u l=4u ng=1000
+xn12 VSF NA VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+xp14 VSF VSF VSNK VSNK sg13_hv_pmos w=150u l=4u ng=1000
+
+* BUFFER BIAS, VBP
+xp6 VBP VBP VDD VDD sg13_lv_pmos w=4u l=4u ng=1 ; gm/ID 8 at L 4u: 0.55 uA/um (tt), 2 uA
+
+* VRST LEVEL
+* Buffer input replica on 0.27 V, under a copy of the follower input, so VRST = 0.27 V + VGS.
+* The stack hangs from VDDP because it needs up to 1.03 V at ss_cold.
+xp7 GX VB VDDP VDDP sg13_hv_pmos w=18.25u l=1.1u ng=2 ; half a pixel, 2 uA
+xn6 GX GX N1 N1 sg13_lv_nmos w=2u l=1u ng=1
+xn7 N1 N1 S0 S0 sg13_lv_nmos w=2u l=1u ng=1 ; gm/ID 18 at L 1u: 1.03 uA/um (tt), the buffer input
+xr0a S0 T0 VSS rppd w=0.5u l=43.4u b=1 ; 45 kOhm
+xr0b T0 VSS VSS rppd w=0.5u l=43u b=3 ; 90 kOhm
+xcgx GX VSS cap_cmim w=57.7u l=57.7u ; reference noise above 200 kHz
+
+* VRST FOLLOWER
+xp8 D VBP VDD VDD sg13_lv_pmos w=4u l=4u ng=1
+xn8 D GX VRST_S VRST_S sg13_lv_nmos w=2u l=1u ng=1
+xn9 VRST D VSS VSS sg13_hv_nmos w=2u l=1u ng=1 ; gm/ID 11 at L 1u: 1 uA/um (tt), VGS 0.73 V over VRST 0.57 V
+xcdec VRST VSS cap_cmim w=51.6u l=51.6u ; 4 pF
+
+* DUMP NODE
+* PMOS follower, which sinks the overlap charge at once and sources only its 2 uA
+xp9 VDMP VBP VDD VDD sg13_lv_pmos w=4u l=4u ng=1
+xp10 VSS T0 VDMP VDMP sg13_lv_pmos w=8u l=0.5u ng=1 ; gm/ID 18 at L 0.5u: 0.49 uA/um (tt), puts VDMP 10 to 20 mV under VRST
+xcdmp VDMP VSS cap_cmim w=36.5u l=36.5u ; 2 pF
+
+* CASCODE GATE, VCG
+* W = 0.6 VDD + 0.4 VSG tracks the cascode over corners. The replica runs at a third of the
+* cascode density, which lifts W about 35 mV above the divider tap.
+xrt VDD WR VSS rhigh w=0.5u l=33.3u b=3 ; 400 kOhm
+xp11 VCG VCG WR WR sg13_hv_pmos w=9.75u l=0.45u ng=3
+xrb VCG VSS VSS rhigh w=0.5u l=33.2u b=5 ; 600 kOhm
+
+.ends bias_gen

@@ -1,0 +1,123 @@
+Design review of the column plan
+================================
+
+The column plan was reviewed before design work by reviewers who had no part in it and who got only the
+requirements and the plan. They worked concrete cases by hand. A second reading of the plan and the
+specification added cases C1 to C3. The table keeps, for each finding, the failing case, its severity, what this
+design does about it, and the bench, row or run that covers it. Typical results name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 15 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in this design
+     - Covered by
+     - Typical result
+   * - R1
+     - VRST carried the selected pixel's current while the previous channel was sampled, so channel 5 leaked
+       into channel 4 at about -21 dB.
+     - serious
+     - X dumps into its own node VDMP, driven apart from VRST. VRST is a follower with a 50 ns time
+       constant. The select moves after INT opens.
+     - crosstalk bench, both neighbours (row crosstalk); gain bench (row gain_fast_match)
+     - RESULT_R1
+   * - R2
+     - The hold buffer's input range could not cover the integrator window at ff_hot.
+     - serious
+     - hv NMOS shunt, input device with its body on its source, VRST from a replica of that input device.
+     - buffer bench at VRST and VRST +- 150 mV (row buffer_stability); column bench with full-scale steps
+       of both signs (rows function, function_mismatch)
+     - RESULT_R2
+   * - R3
+     - The bridges give 0 V at the operating point, which was an illegal state, and a failed operating point
+       would fall back silently to a transient.
+     - serious
+     - The all-zero sequencer vector is the legal reset state. Every deck refuses an operating point that
+       converged only through the transient fallback.
+     - rows function_typical and function; row sequencer_reset (not built yet)
+     - RESULT_R3
+   * - R4
+     - A fixed VC2 left M1 in triode at ss_cold.
+     - serious
+     - VC2 comes from a replica of M2 under a 0.25 V drop from VDDP.
+     - gain bench prints M1's source-drain voltage (rows gain_record and function at ss_cold)
+     - RESULT_R4
+   * - R5
+     - The gain centre left out the input attenuation and the follower's body effect.
+     - serious
+     - C1 is 3 pF, the buffer input has its body on its source, gm is about 61 uS, and the centre is
+       19.6 dB at OUT.
+     - row gain_record at every corner; row model_gain (not built yet)
+     - RESULT_R5
+   * - R6
+     - The sink and its gate filter broke the noise budget at ss_hot.
+     - serious
+     - Sink W x L of 45 um2 or more at gm/ID of 8 or less, gate filter at 30 Hz or less with 10 pF or more.
+     - noise bench (rows noise_record and noise_fast) at every corner
+     - RESULT_R6
+   * - R7
+     - A shared pixel rail couples every channel through gm R.
+     - serious
+     - Every whole-column bench holds a 4.4 Ohm shared VDDP section with 0.5 Ohm taps.
+     - column, gain and crosstalk benches (row crosstalk)
+     - RESULT_R7
+   * - R8
+     - CI would take 30 to 40 minutes.
+     - serious
+     - Whole-column runs are kept to the rows that need them, and the CPU time of one ss_cold run and of the
+       whole CI run are written in the README.
+     - CI's own time, printed by the CI script
+     - RESULT_R8
+   * - minor
+     - A 0 to 10 mV crosstalk step pushes INT 126 mV off centre.
+     - minor
+     - The crosstalk step is -5 to +5 mV.
+     - crosstalk bench
+     - in the bench
+   * - minor
+     - Hold memory is 9% per frame in record and 17% in fast.
+     - minor
+     - Gain and function are read three or more frames after each step.
+     - column and gain benches
+     - in the benches
+   * - minor
+     - The follower into 2 pF has about 10 degrees of phase margin uncompensated.
+     - minor
+     - Compensation at the drain node of each follower.
+     - buffer bench
+     - RESULT_PM
+   * - minor
+     - HALF/PARK have no grid point inside the 156 ns fast reset.
+     - minor
+     - A mode change stretches the first reset to 4 h and switches HALF/PARK in its middle.
+     - column and gain benches change mode once
+     - in the benches
+   * - minor
+     - Capacitance on INT that does not halve moves the fast-to-record ratio.
+     - minor
+     - Kept under 0.3 pF in the schematic.
+     - row gain_fast_match
+     - RESULT_R5
+   * - C1
+     - After power-up the pixel gates take minutes to reach their bias when cold, since the pseudo-resistor
+       conducts in subthreshold.
+     - serious
+     - RESULT_C1_FIX
+     - RESULT_C1_COVER
+     - RESULT_C1
+   * - C2
+     - The drawn integrator core is never checked for DRC or LVS, or simulated as extracted.
+     - serious
+     - The drawn core gets its own configuration of kind analog, with DRC, LVS and extracted benches for
+       the fast-to-record ratio, reset and channel residual at every corner.
+     - not built yet (listed as open)
+     - not run
+   * - C3
+     - STROBE marks OUT_INT valid while it is still changing, and nothing reads OUT_INT.
+     - serious
+     - RESULT_C3_FIX
+     - column bench compares OUT_INT with OUTk at the falling edge of STROBE in both modes
+     - RESULT_C3

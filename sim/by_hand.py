@@ -1,0 +1,49 @@
+"""Write a bench deck that plain ngspice runs at one corner: kit models and leaf cells ahead of the bench."""
+
+import argparse
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SECTIONS = {"cornerMOSlv.lib": "mos_{process}", "cornerMOShv.lib": "mos_{process}",
+            "cornerCAP.lib": "cap_{cap}", "cornerRES.lib": "res_{res}"}
+
+
+def corner(name):
+    limits = tomllib.loads((ROOT / "signoff/column.limits.toml").read_text())
+    for entry in limits["corner"]:
+        if entry["name"] == name:
+            return entry
+    raise SystemExit(f"no corner named {name} in the limits file")
+
+
+def cells():
+    config = tomllib.loads((ROOT / "signoff/column.toml").read_text())
+    pattern = config["library"]["schematic"]
+    return [ROOT / pattern.replace("{cell}", cell) for cell in config["library"]["cells"]]
+
+
+def deck(bench, name):
+    entry = corner(name)
+    parts = {"process": entry["process"], "cap": entry.get("cap", "typ"), "res": entry.get("res", "typ")}
+    text = (ROOT / bench).read_text().replace("$ROOT", str(ROOT))
+    title, body = text.split("\n", 1)
+    lines = [f"{title} ({name}, by hand)"]
+    lines += [f".lib {library} {section.format(**parts)}" for library, section in SECTIONS.items()]
+    lines += [f".include {path}" for path in cells()]
+    lines += [f".temp {entry['temp']}", body.replace(".end\n", "").rstrip()]
+    lines += [f".param vdd={entry['vdd']}"] + [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
+    return "\n".join(lines) + "\n.end\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench")
+    parser.add_argument("out")
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+    Path(args.out).write_text(deck(args.bench, args.corner))
+
+
+if __name__ == "__main__":
+    main()
