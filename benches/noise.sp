@@ -48,4 +48,3 @@ rloadq outq 0 10meg noisy=0
 * Ci has no DC path while it integrates; this noiseless load only sets the operating point.
 rdc int vrst 100k noisy=0
 
-.save v(int) v(vrst) v(outint) v(outq)

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 AP_BAND = (300.0, 7500.0)
 LFP_BAND = (1.0, 1000.0)
 PROBE_HZ = 1e3
+LOAD_OHMS = 100e3
 
 CONTROL = """
 .control
@@ -28,15 +29,12 @@ setplot noise5
 wrdata {folder}/buffer.dat onoise_spectrum
 ac lin 1 {probe} {probe}
 wrdata {folder}/load.dat v(int,vrst)
-alter rdc resistance=1m
-ac lin 1 {probe} {probe}
-wrdata {folder}/short.dat v(int,vrst)
 .endc
 """
 
 
-def read_table(path, columns):
-    """Columns of a wrdata file: frequency first, then each value (complex values as real, imag pairs)."""
+def read_table(path, width):
+    """A wrdata file of the given number of columns (a real vector takes two, a complex one three)."""
     path = Path(path)
     if not path.exists():
         raise RuntimeError(f"{path} is missing: the simulation did not write it")
@@ -44,8 +42,8 @@ def read_table(path, columns):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise RuntimeError(f"{path} is not a numeric table: {error}") from None
-    if data.shape[0] == 0 or data.shape[1] != 2 * columns:
-        raise RuntimeError(f"{path} has {data.shape[1]} columns, not {2 * columns}")
+    if data.shape[0] == 0 or data.shape[1] != width:
+        raise RuntimeError(f"{path} has {data.shape[1]} columns, not {width}")
     if not np.all(np.isfinite(data)):
         raise RuntimeError(f"{path} holds values that are not finite")
     return data
@@ -53,25 +51,22 @@ def read_table(path, columns):
 
 def spectrum(path, column=1, columns=1):
     """Frequency and one-sided PSD (V^2/Hz) from a wrdata file of noise densities in V/sqrt(Hz)."""
-    data = read_table(path, columns)
+    data = read_table(path, 2 * columns)
     return data[:, 0], data[:, 2 * column - 1] ** 2
 
 
 def phasor(path):
-    data = read_table(path, 1)
+    data = read_table(path, 3)
     return complex(data[0, 1], data[0, 2])
 
 
-def transconductance(short_volts, short_ohms=1e-3):
-    """Signal current into INT per volt at the electrode, with INT held near VRST by a small resistor."""
-    return abs(short_volts) / short_ohms
-
-
-def integrator_capacitance(load_volts, short_volts, load_ohms, short_ohms, frequency):
-    """Capacitance at INT from the loaded and shorted responses: Z = load/short, and C = Im(1/Z - 1/R)/w."""
-    current = short_volts / short_ohms
-    admittance = current / load_volts - 1 / load_ohms
-    return admittance.imag / (2 * np.pi * frequency)
+def integrator_load(volts, ohms, frequency):
+    """Signal transconductance and INT capacitance from v(INT) = gm / (1/R + jwC) per volt at the electrode."""
+    inverse = 1 / volts
+    if inverse.real <= 0:
+        raise RuntimeError(f"the INT response {volts:.4g} per volt is not a transconductance into a resistor")
+    gm = 1 / (ohms * inverse.real)
+    return gm, inverse.imag * gm / (2 * np.pi * frequency)
 
 
 def mode_figures(mode, frequency, input_psd, vrst_f, vrst_psd, buffer_f, buffer_psd, gm, capacitance, kelvin):
@@ -103,7 +98,7 @@ def main():
     body = (ROOT / "benches/noise.sp").read_text().split("\n", 1)[1]
     deck.write_text(f"* noise of one pixel in its integrate state\n.include {header}\n.include {netlist}\n{body}\n"
                     + CONTROL.format(folder=folder, probe=PROBE_HZ) + ".end\n")
-    for old in ("integrator.dat", "vrst.dat", "buffer.dat", "load.dat", "short.dat"):
+    for old in ("integrator.dat", "vrst.dat", "buffer.dat", "load.dat"):
         (folder / old).unlink(missing_ok=True)
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     (folder / "noise_ngspice.log").write_text(done.stdout + done.stderr)
@@ -115,9 +110,7 @@ def main():
     frequency, input_psd = spectrum(folder / "integrator.dat", 1, 2)
     vrst_f, vrst_psd = spectrum(folder / "vrst.dat")
     buffer_f, buffer_psd = spectrum(folder / "buffer.dat")
-    short = phasor(folder / "short.dat")
-    gm = transconductance(short)
-    capacitance = integrator_capacitance(phasor(folder / "load.dat"), short, 100e3, 1e-3, PROBE_HZ)
+    gm, capacitance = integrator_load(phasor(folder / "load.dat"), LOAD_OHMS, PROBE_HZ)
 
     print("note: figures are .noise estimates folded by the model; they exclude the electrode's own thermal noise")
     print(f"signal_gm_us = {gm * 1e6:.4g}")

@@ -27,13 +27,24 @@ def test_garbled_table_fails(tmp_path, text):
         noise.spectrum(table)
 
 
-def test_integrator_capacitance_from_two_responses():
-    gm, capacitance, load, short, frequency = 60e-6, 15e-12, 100e3, 1e-3, 1e3
-    omega = 2 * np.pi * frequency
-    loaded = gm / (1 / load + 1j * omega * capacitance)
-    shorted = gm / (1 / short + 1j * omega * capacitance)
-    assert noise.integrator_capacitance(loaded, shorted, load, short, frequency) == pytest.approx(capacitance, rel=1e-3)
-    assert noise.transconductance(shorted, short) == pytest.approx(gm, rel=1e-6)
+@pytest.mark.parametrize("gm, capacitance", [(60e-6, 15e-12), (30e-6, 7.5e-12)])
+def test_integrator_load_recovers_gm_and_capacitance(gm, capacitance):
+    omega = 2 * np.pi * 1e3
+    volts = gm / (1 / 100e3 + 1j * omega * capacitance)
+    found = noise.integrator_load(volts, 100e3, 1e3)
+    assert found[0] == pytest.approx(gm, rel=1e-9)
+    assert found[1] == pytest.approx(capacitance, rel=1e-9)
+
+
+def test_integrator_load_refuses_a_negative_conductance():
+    with pytest.raises(RuntimeError):
+        noise.integrator_load(-5.0 + 0.1j, 100e3, 1e3)
+
+
+def test_phasor_reads_real_and_imaginary(tmp_path):
+    table = tmp_path / "load.dat"
+    table.write_text("1000 5.86 -0.057\n")
+    assert noise.phasor(table) == complex(5.86, -0.057)
 
 
 def test_record_and_fast_gain_follow_window_over_capacitance():
