@@ -1,22 +1,24 @@
 * crosstalk: channel 4 stepped from -5 to +5 mV, channels 3 and 5 quiet, record mode
 .include $ROOT/benches/fixture.inc
 
-.param t1=100.5u tmode=1 t2=1
+.param t1=75.25u tmode=1 t2=1
 .param a1=0 b1=0 c1=0 a2=0 b2=0 c2=0 a3=0 b3=0 c3=0 a4=-5m b4=5m c4=5m
 .param a5=0 b5=0 c5=0 a6=0 b6=0 c6=0 a7=0 b7=0 c7=0 a8=0 b8=0 c8=0
 
 .save v(out3) v(out4) v(out5) v(frame)
-.tran 20n 204u
+.tran 10n 153u 0 50n
 
 .control
+* Refuse an operating point that only the transient fallback found.
+optran 1 1 1 0 1u 0
 run
 
 * READS
-* Four frames before and after the step, so the hold memory of the start is below 10 uV.
-meas tran f4 when v(frame)=0.6 rise=5
-meas tran f8 when v(frame)=0.6 rise=9
-let ta = f4 - 1.2u
-let tb = f8 + 1u
+* Three frames before and after the step, so the hold memory of the start falls below 30 uV.
+meas tran f3 when v(frame)=0.6 rise=4
+meas tran f6 when v(frame)=0.6 rise=7
+let ta = f3 - 1.2u
+let tb = f6 + 1u
 meas tran out3_a find v(out3) at=$&ta
 meas tran out3_b find v(out3) at=$&tb
 meas tran out4_a find v(out4) at=$&ta

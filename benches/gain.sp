@@ -1,37 +1,43 @@
 * gain: a 5 mV step on channel 4 in record mode, then in fast mode
 .include $ROOT/benches/fixture.inc
 
-.param t1=75.5u tmode=140u t2=188.5u
+.param t1=50.25u tmode=105u t2=150.875u
 .param a1=0 b1=0 c1=0 a2=0 b2=0 c2=0 a3=0 b3=0 c3=0 a4=0 b4=5m c4=0
 .param a5=0 b5=0 c5=0 a6=0 b6=0 c6=0 a7=0 b7=0 c7=0 a8=0 b8=0 c8=0
 
-.save v(out4) v(frame) v(tissue) v(s4)
-.tran 20n 242u
+.save v(out4) v(frame) v(s4) v(xcol.vddp4) v(xcol.xpix4.d1)
+.tran 10n 190.5u 0 50n
 
 .control
+* Refuse an operating point that only the transient fallback found.
+optran 1 1 1 0 1u 0
 run
 
 * FRAME EDGES
+* The record frame starts 1.25 us after time zero; f_n and g_n are record and fast frame starts.
+meas tran f2 when v(frame)=0.6 rise=3
 meas tran f3 when v(frame)=0.6 rise=4
-meas tran f4 when v(frame)=0.6 rise=5
-meas tran f6 when v(frame)=0.6 rise=7
-meas tran g1 when v(frame)=0.6 rise=8
-meas tran g2 when v(frame)=0.6 rise=9
-meas tran g3 when v(frame)=0.6 rise=10
-meas tran g7 when v(frame)=0.6 rise=14
-let record_frame_us = (f4 - f3) * 1e6
-let fast_frame_us = (g2 - g1) * 1e6
+meas tran f5 when v(frame)=0.6 rise=6
+meas tran g1 when v(frame)=0.6 rise=7
+meas tran g2 when v(frame)=0.6 rise=8
+meas tran g3 when v(frame)=0.6 rise=9
+meas tran g5 when v(frame)=0.6 rise=11
+let record_frame_us = (f3 - f2) * 1e6
+let fast_frame_us = (g3 - g2) * 1e6
 print record_frame_us fast_frame_us
 let mode_ok = (record_frame_us gt 24.9) & (record_frame_us lt 25.1) & (fast_frame_us gt 12.4) & (fast_frame_us lt 12.6)
 if mode_ok lt 0.5
   echo "Error: the sequencer did not run 25 us record frames and then 12.5 us fast frames"
 end
 
-* READS
-let ta = f3 - 1.2u
-let tb = f6 + 1u
-let tc = g3 - 1.2u
-let td = g7 + 0.5u
+* READ TIMES
+* a before the record step, b three frames after it, c before the fast step, d three frames after it
+let ta = f2 - 1.2u
+let tb = f5 + 1u
+let tc = g2 - 1.2u
+let td = g5 + 0.5u
+
+* GAIN
 meas tran out_a find v(out4) at=$&ta
 meas tran out_b find v(out4) at=$&tb
 meas tran out_c find v(out4) at=$&tc
@@ -46,6 +52,7 @@ let fast_delta_db = abs(fast_db - record_db)
 print record_db fast_db fast_delta_db
 
 * M1 HEADROOM
-meas tran m1_vsd avg v(xcol.vddp4,xcol.xpix4.d1) from=$&ta to=$&tb
+let m1_vsd_trace = v(xcol.vddp4) - v(xcol.xpix4.d1)
+meas tran m1_vsd avg m1_vsd_trace from=$&ta to=$&tb
 .endc
 .end

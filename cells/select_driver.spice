@@ -27,7 +27,7 @@ XPIX8 A2   A1_N A0_N B2   B1_N B0_N SELA_N8 SELB_N8 VDD VSS select_driver_pixel
 * RC delay of one code bit
 * The ramp is loaded by MOS gates, not MIM. Their oxide and thresholds grow at
 * the slow corner, which offsets the resistor and holds the delay within 8%
-* over the corners, where a MIM load spread it by 20%.
+* over the corners, where a MIM load spread it by over 20%.
 .subckt select_driver_delay IN OUT OUT_N VDD VSS
 XM1 RAMP_IN IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XM2 RAMP_IN IN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1

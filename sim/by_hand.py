@@ -23,11 +23,22 @@ def cells():
     return [ROOT / pattern.replace("{cell}", cell) for cell in config["library"]["cells"]]
 
 
+def inline(path):
+    """The file with $ROOT filled in and the project's own .include files written out in place."""
+    lines = []
+    for line in Path(path).read_text().replace("$ROOT", str(ROOT)).split("\n"):
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and Path(words[1]).is_relative_to(ROOT):
+            lines.append(inline(words[1]))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def deck(bench, name):
     entry = corner(name)
     parts = {"process": entry["process"], "cap": entry.get("cap", "typ"), "res": entry.get("res", "typ")}
-    text = (ROOT / bench).read_text().replace("$ROOT", str(ROOT))
-    title, body = text.split("\n", 1)
+    title, body = inline(ROOT / bench).split("\n", 1)
     lines = [f"{title} ({name}, by hand)"]
     lines += [f".lib {library} {section.format(**parts)}" for library, section in SECTIONS.items()]
     lines += [f".include {path}" for path in cells()]
