@@ -5,7 +5,7 @@
 .param a1=0 b1=0 c1=0 a2=0 b2=0 c2=0 a3=0 b3=0 c3=0 a4=-5m b4=5m c4=5m
 .param a5=0 b5=0 c5=0 a6=0 b6=0 c6=0 a7=0 b7=0 c7=0 a8=0 b8=0 c8=0
 
-.save v(out3) v(out4) v(out5) v(frame)
+.save v(out3) v(out4) v(out5) v(out8) v(frame) v(tissue)
 .tran 10n 153u 0 50n
 
 .control
@@ -25,10 +25,20 @@ meas tran out4_a find v(out4) at=$&ta
 meas tran out4_b find v(out4) at=$&tb
 meas tran out5_a find v(out5) at=$&ta
 meas tran out5_b find v(out5) at=$&tb
+meas tran out8_a find v(out8) at=$&ta
+meas tran out8_b find v(out8) at=$&tb
+meas tran tissue_a find v(tissue) at=$&ta
+meas tran tissue_b find v(tissue) at=$&tb
 let own = abs(out4_b - out4_a)
 let next_db = 20 * log10(max(abs(out5_b - out5_a), 1e-9) / own)
 let previous_db = 20 * log10(max(abs(out3_b - out3_a), 1e-9) / own)
 let worst_db = max(next_db, previous_db)
 print own next_db previous_db worst_db
+
+* COMMON PART
+* Every channel sees the tissue node move through the reference electrode; channel 8 is four slots away.
+let far_db = 20 * log10(max(abs(out8_b - out8_a), 1e-9) / own)
+let tissue_step_uv = (tissue_b - tissue_a) * 1e6
+print far_db tissue_step_uv
 .endc
 .end

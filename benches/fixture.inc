@@ -2,9 +2,9 @@
 .include $ROOT/cells/column.spice
 
 * SOLVER
-* Trapezoidal steps at reltol 1e-3 with KLU run about twice as fast as gear at 1e-4 and gave the same
-* channel gains as gear to 0.03% at tt.
-.option method=trap reltol=1e-3 klu
+* Trapezoidal steps run faster than gear and gave the same channel gains to 0.03% at tt. KLU is left
+* out because it loses the operating point at ss_cold, where the sparse solver finds it by source stepping.
+.option method=trap
 
 .param vdd=1.2 vddp=1.8
 .param tclk=312.5n edge=2n trelease=0.5u tstep=200n

@@ -90,22 +90,28 @@ def mode_figures(mode, frequency, input_psd, vrst_f, vrst_psd, buffer_f, buffer_
     return total, lfp, parts, gain
 
 
+def deck_text(header, netlist, body, folder):
+    """The noise deck. The header comes last, because the last .param wins and the corner's supplies must win."""
+    return (f"* noise of one pixel in its integrate state\n.include {netlist}\n{body}\n.include {header}\n"
+            + CONTROL.format(folder=folder, probe=PROBE_HZ) + ".end\n")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     deck = folder / "noise_run.sp"
     body = (ROOT / "benches/noise.sp").read_text().split("\n", 1)[1]
-    deck.write_text(f"* noise of one pixel in its integrate state\n.include {header}\n.include {netlist}\n{body}\n"
-                    + CONTROL.format(folder=folder, probe=PROBE_HZ) + ".end\n")
+    deck.write_text(deck_text(header, netlist, body, folder))
     for old in ("integrator.dat", "vrst.dat", "buffer.dat", "load.dat"):
         (folder / old).unlink(missing_ok=True)
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    (folder / "noise_ngspice.log").write_text(done.stdout + done.stderr)
+    log = done.stdout + done.stderr
+    (folder / "noise_ngspice.log").write_text(log)
     if done.returncode != 0:
         sys.exit(f"ngspice failed (exit {done.returncode}); see {folder / 'noise_ngspice.log'}")
-    if "Transient op" in done.stdout:
-        sys.exit("the operating point converged only through ngspice's transient fallback")
+    if "Transient op" in log:
+        sys.exit(f"the operating point converged only through ngspice's transient fallback; see {folder / 'noise_ngspice.log'}")
 
     frequency, input_psd = spectrum(folder / "integrator.dat", 1, 2)
     vrst_f, vrst_psd = spectrum(folder / "vrst.dat")

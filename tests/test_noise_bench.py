@@ -55,3 +55,9 @@ def test_record_and_fast_gain_follow_window_over_capacitance():
     assert record[3] == pytest.approx(10.0)
     assert fast[3] == pytest.approx(10.0)
     assert fast[2]["reset_ktc"] == pytest.approx(record[2]["reset_ktc"] * np.sqrt(2) * np.sqrt(0.5), rel=1e-6)
+
+
+def test_corner_header_follows_the_deck_defaults():
+    text = noise.deck_text("head.spice", "cells.spice", ".param vdd=1.2 vddp=1.8\nvdd vdd 0 {vdd}", "/run")
+    assert text.index(".param vdd=1.2") < text.index(".include head.spice") < text.index(".control")
+    assert text.index(".include cells.spice") < text.index(".param vdd=1.2")

@@ -43,3 +43,33 @@ in ngspice at the corner named.
   fast-mode sample phase.
 - **Fast-mode residual of the previous channel about -76 dB** (-95 dB in record), from the OUT_INT buffer's gate
   charge while it has not settled when reset opens. It is inside the -70 dB target.
+
+## Sequencer and drivers
+
+- **Fast-mode reset lasted 2 h**, so every fast slot came out 11 h long. The reset end was coded as the sample
+  end plus 2 h. The reset now lasts as long as the sample phase (2 h record, 1 h fast), or 4 h in the slot
+  that changes mode. Found in the Icarus run.
+- **Single-edge outputs could not follow the timing table.** After a fast-to-record change the slots start on
+  falling edges, and fast mode has events on odd half periods. Each output is now the XOR of a rising-edge and a
+  falling-edge flop, only one of which moves on any edge, so it does not glitch (asynchronous reset, which
+  clears both at once, is the one exception).
+- **A/B overlap with MIM-loaded delays spread from 19.2 ns (ff_cold) to 31.2 ns (ss).** The rppd resistor and
+  the MIM capacitor move 10% together at the kit corners. The delay ramps are now loaded by MOS gates, whose
+  capacitance and thresholds grow at the slow corner and offset the resistor: the overlap is 23.1 to 26.8 ns
+  and the phase gaps 6.0 to 8.2 ns over corners.
+- **The first driver deck took 30 s of CPU per simulated us.** It had about 580 transistors and a time step
+  capped at 0.5 ns. The eight sample switches now share one delayed pull-up rail and the decode gates drive the
+  A lines directly (325 transistors), and the decks cap the step at 50 ns.
+
+## Whole column
+
+- **The column bench at gear and reltol 1e-4 ran past its 40-minute limit** at tt (8 s of CPU per simulated us,
+  242 us). The transient decks now run trapezoidal steps at reltol 1e-3 with KLU (4.6 s per us), which gave
+  the same channel gains as gear at that tolerance to 0.03%, and the timeline is 190 us: two record frames
+  before the record step, three after it, two fast frames before the fast step and three after it.
+- **The sequencer never started in runs by hand.** ngspice neither expands $ROOT nor keeps the case of a path
+  inside sim_args, so d_cosim found no .vvp and ran with no ports. The by-hand deck writer now writes the
+  project's includes out in place with the root filled in.
+- **Channel gains differ by 9% with the sign of a one-sided 10 mV step** (9.7 up, 8.9 down, at tt). Each pixel
+  is biased at the level before its step, so a 10 mV step drives M1 10 mV one way, and its near-exponential
+  characteristic gives the larger change for the larger current. The gain bench uses 5 mV steps.
