@@ -3,9 +3,10 @@
 
 * STEPS
 * Levels a, b, c stay within +-5 mV, with steps of both signs and unequal sizes.
-.param t1=50.25u tmode=105u t2=150.875u
+.param t1=50.25u tmode=105u tback=100u t2=150.875u
 .param a1=-5m b1=5m c1=-3m a2=5m b2=-5m c2=2m a3=-2m b3=4m c3=-4m a4=3m b4=-5m c4=5m
 .param a5=0 b5=5m c5=-5m a6=4m b6=-1m c6=3m a7=-5m b7=1m c7=-2m a8=2m b8=-4m c8=4m
+.param m1=b1 m2=b2 m3=b3 m4=b4 m5=b5 m6=b6 m7=b7 m8=b8
 
 .save v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out_int) v(frame) v(strobe) v(mode)
 + v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7) v(s8) v(vdd) v(vddp) i(vdd) i(vddp)

@@ -1,9 +1,10 @@
 * crosstalk: channel 4 stepped from -5 to +5 mV, channels 3 and 5 quiet, record mode
 .include $ROOT/benches/fixture.inc
 
-.param t1=75.25u tmode=1 t2=1
+.param t1=75.25u tmode=1 tback=1 t2=2
 .param a1=0 b1=0 c1=0 a2=0 b2=0 c2=0 a3=0 b3=0 c3=0 a4=-5m b4=5m c4=5m
 .param a5=0 b5=0 c5=0 a6=0 b6=0 c6=0 a7=0 b7=0 c7=0 a8=0 b8=0 c8=0
+.param m1=b1 m2=b2 m3=b3 m4=b4 m5=b5 m6=b6 m7=b7 m8=b8
 
 .save v(out3) v(out4) v(out5) v(out8) v(frame) v(tissue)
 .tran 10n 153u 0 50n

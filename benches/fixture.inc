@@ -3,8 +3,9 @@
 
 * SOLVER
 * Trapezoidal steps run faster than gear and gave the same channel gains to 0.03% at tt. KLU is left
-* out because it loses the operating point at ss_cold, where the sparse solver finds it by source stepping.
-.option method=trap
+* out because it loses the operating point at ss_cold. The default gmin of 1 pS drains the pixel gates and
+* the sink gate, which sit behind hundreds of gigaohms, by about 0.7 uV/us, so it is set far below them.
+.option method=trap gmin=1e-16
 
 .param vdd=1.2 vddp=1.8
 .param tclk=312.5n edge=2n trelease=0.5u tstep=200n
@@ -26,18 +27,19 @@ rmode mode_source mode 1k
 
 * ELECTRODES
 * Each site: signal, 300 mV interface offset, 10 kOhm spreading, 1 nF double layer with 1 GOhm.
+* The signal steps from a to b at t1, to m at tback and to c at t2.
 vref tissue ref_a 0.3
 rref_spread ref_a ref_b 10k
 cref_dl ref_b 0 1n
 rref_dl ref_b 0 1g
-vsig1 tissue s1 pwl(0 {a1} {t1} {a1} {t1+tstep} {b1} {t2} {b1} {t2+tstep} {c1})
-vsig2 tissue s2 pwl(0 {a2} {t1} {a2} {t1+tstep} {b2} {t2} {b2} {t2+tstep} {c2})
-vsig3 tissue s3 pwl(0 {a3} {t1} {a3} {t1+tstep} {b3} {t2} {b3} {t2+tstep} {c3})
-vsig4 tissue s4 pwl(0 {a4} {t1} {a4} {t1+tstep} {b4} {t2} {b4} {t2+tstep} {c4})
-vsig5 tissue s5 pwl(0 {a5} {t1} {a5} {t1+tstep} {b5} {t2} {b5} {t2+tstep} {c5})
-vsig6 tissue s6 pwl(0 {a6} {t1} {a6} {t1+tstep} {b6} {t2} {b6} {t2+tstep} {c6})
-vsig7 tissue s7 pwl(0 {a7} {t1} {a7} {t1+tstep} {b7} {t2} {b7} {t2+tstep} {c7})
-vsig8 tissue s8 pwl(0 {a8} {t1} {a8} {t1+tstep} {b8} {t2} {b8} {t2+tstep} {c8})
+vsig1 tissue s1 pwl(0 {a1} {t1} {a1} {t1+tstep} {b1} {tback} {b1} {tback+tstep} {m1} {t2} {m1} {t2+tstep} {c1})
+vsig2 tissue s2 pwl(0 {a2} {t1} {a2} {t1+tstep} {b2} {tback} {b2} {tback+tstep} {m2} {t2} {m2} {t2+tstep} {c2})
+vsig3 tissue s3 pwl(0 {a3} {t1} {a3} {t1+tstep} {b3} {tback} {b3} {tback+tstep} {m3} {t2} {m3} {t2+tstep} {c3})
+vsig4 tissue s4 pwl(0 {a4} {t1} {a4} {t1+tstep} {b4} {tback} {b4} {tback+tstep} {m4} {t2} {m4} {t2+tstep} {c4})
+vsig5 tissue s5 pwl(0 {a5} {t1} {a5} {t1+tstep} {b5} {tback} {b5} {tback+tstep} {m5} {t2} {m5} {t2+tstep} {c5})
+vsig6 tissue s6 pwl(0 {a6} {t1} {a6} {t1+tstep} {b6} {tback} {b6} {tback+tstep} {m6} {t2} {m6} {t2+tstep} {c6})
+vsig7 tissue s7 pwl(0 {a7} {t1} {a7} {t1+tstep} {b7} {tback} {b7} {tback+tstep} {m7} {t2} {m7} {t2+tstep} {c7})
+vsig8 tissue s8 pwl(0 {a8} {t1} {a8} {t1+tstep} {b8} {tback} {b8} {tback+tstep} {m8} {t2} {m8} {t2+tstep} {c8})
 voff1 s1 o1 0.3
 voff2 s2 o2 0.3
 voff3 s3 o3 0.3

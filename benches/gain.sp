@@ -1,12 +1,16 @@
-* gain: a 5 mV step on channel 4 in record mode, then in fast mode
+* gain: a 5 mV step on channel 4 in record mode, then the same step in fast mode
 .include $ROOT/benches/fixture.inc
 
-.param t1=50.25u tmode=105u t2=150.875u
-.param a1=0 b1=0 c1=0 a2=0 b2=0 c2=0 a3=0 b3=0 c3=0 a4=0 b4=5m c4=0
+* STEPS
+* Channel 4 returns to its bias level after the record read and then takes the same step in fast mode,
+* so both modes see the pixel at one operating point.
+.param t1=50.25u tmode=105u tback=128u t2=163.375u
+.param a1=0 b1=0 c1=0 a2=0 b2=0 c2=0 a3=0 b3=0 c3=0 a4=0 b4=5m c4=5m
 .param a5=0 b5=0 c5=0 a6=0 b6=0 c6=0 a7=0 b7=0 c7=0 a8=0 b8=0 c8=0
+.param m1=0 m2=0 m3=0 m4=0 m5=0 m6=0 m7=0 m8=0
 
 .save v(out4) v(frame) v(s4) v(xcol.vddp4) v(xcol.xpix4.d1)
-.tran 10n 190.5u 0 50n
+.tran 10n 202.5u 0 50n
 
 .control
 * Refuse an operating point that only the transient fallback found.
@@ -21,7 +25,7 @@ meas tran f5 when v(frame)=0.6 rise=6
 meas tran g1 when v(frame)=0.6 rise=7
 meas tran g2 when v(frame)=0.6 rise=8
 meas tran g3 when v(frame)=0.6 rise=9
-meas tran g5 when v(frame)=0.6 rise=11
+meas tran g6 when v(frame)=0.6 rise=12
 let record_frame_us = (f3 - f2) * 1e6
 let fast_frame_us = (g3 - g2) * 1e6
 print record_frame_us fast_frame_us
@@ -34,8 +38,8 @@ end
 * a before the record step, b three frames after it, c before the fast step, d three frames after it
 let ta = f2 - 1.2u
 let tb = f5 + 1u
-let tc = g2 - 1.2u
-let td = g5 + 0.5u
+let tc = g3 - 1.2u
+let td = g6 + 0.5u
 
 * GAIN
 meas tran out_a find v(out4) at=$&ta

@@ -1,0 +1,62 @@
+"""Write the README's table of results from a sign-off run's values.csv."""
+
+import argparse
+import csv
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def rows():
+    return tomllib.loads((ROOT / "signoff/column.limits.toml").read_text())["spec"]
+
+
+def worst(row, values):
+    """The value with the least margin to its limit (negative where it misses)."""
+    if not values:
+        return None
+
+    def margin(item):
+        value = item[1]
+        return min(value - row.get("min", -1e300), row.get("max", 1e300) - value)
+
+    return min(values, key=margin)
+
+
+def limit(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return " and ".join(parts) + f" {row['unit']}"
+
+
+def table(values_path, run):
+    found = {}
+    with open(values_path, newline="") as handle:
+        for entry in csv.DictReader(handle):
+            found.setdefault(entry["row"], []).append((entry["where"], float(entry["value"]), entry["netlist"]))
+    lines = ["| row | limit | worst | corner | source | run |", "|---|---|---|---|---|---|"]
+    for row in rows():
+        pick = worst(row, found.get(row["name"], []))
+        if pick is None:
+            lines.append(f"| {row['name']} | {limit(row)} | not run | | | see signoff/pending |")
+            continue
+        where, value, netlist = pick
+        source = {"noise": f"{netlist} .noise folded by the model", "model": "model"}.get(row["figure"].split(".")[0], netlist)
+        lines.append(f"| {row['name']} | {limit(row)} | {value:.4g} | {where} | {source} | {run} |")
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("values", help="spec/values.csv of a sign-off run")
+    parser.add_argument("--run", required=True, help="words that name the run")
+    args = parser.parse_args()
+    print(table(args.values, args.run))
+
+
+if __name__ == "__main__":
+    main()

@@ -73,3 +73,23 @@ in ngspice at the corner named.
 - **Channel gains differ by 9% with the sign of a one-sided 10 mV step** (9.7 up, 8.9 down, at tt). Each pixel
   is biased at the level before its step, so a 10 mV step drives M1 10 mV one way, and its near-exponential
   characteristic gives the larger change for the larger current. The gain bench uses 5 mV steps.
+- **No operating point at ss_cold in the whole column.** KLU lost it where the sparse solver finds it by
+  source stepping, and the noise bench lost it at reltol 1e-4. The transient decks now use the sparse solver,
+  and every bench runs at reltol 1e-3.
+- **The noise bench ran every corner at the typical supplies.** Its deck held `.param vdd=1.2 vddp=1.8` after
+  the corner's header, and the last .param wins. The header now comes after the deck's defaults.
+- **Every channel drifted by about 0.6 mV over three frames with no input,** which read as -45 dB of
+  crosstalk in both neighbours and in a channel four slots away. ngspice's default gmin of 1 pS drains the pixel
+  gates (G falls 0.73 uV/us against VB) and the sink gate (0.14 uV/us), which sit behind hundreds of
+  gigaohms. With gmin at 1e-16 S the drift is gone (G within 0.2 uV over 25 us at tt). Reltol 1e-4 did not
+  change it. The transient decks set gmin to 1e-16 S; the AC benches keep the default, which raises the
+  high-pass corner that the hpf bench reads. Crosstalk then reads -67.8 dB at worst (tt) against -60 dB.
+  Channel 8, four slots away, still moves by up to -50.7 dB at ff_hot: it is sampled at the frame start, so
+  the two reads straddle its sample, and its hold capacitor droops by leakage in between.
+- **The fast-to-record gain difference read 0.17 to 0.28 dB** when record mode took a rising step and fast mode
+  the falling one back, because the pixel's near-exponential characteristic gives the two directions
+  different gains. The gain bench now returns channel 4 to its bias between the modes and takes the same step
+  in both.
+- **OUT_INT is 4.1 to 5.0 mV from the held channel value at the falling edge of STROBE in fast mode** (0.16 mV
+  in record at tt). The OUT_INT buffer has not finished following the charge sharing with the hold capacitor
+  within the 156 ns sample phase. This stays open.
