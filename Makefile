@@ -1,4 +1,5 @@
-PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
@@ -11,6 +12,11 @@ RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
 all: rtl
 
+# PYTHON PACKAGES
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --quiet numpy scipy matplotlib pytest
+
 # SEQUENCER FOR D_COSIM
 rtl: build/sequencer.vvp
 
@@ -19,7 +25,7 @@ build/sequencer.vvp: $(RTL)
 	iverilog -g2012 -o $@ $(RTL)
 
 # GM/ID TABLES
-gmid:
+gmid: $(PYTHON)
 	$(PYTHON) sizing/gmid.py
 
 # COLUMN AT TYPICAL
@@ -29,7 +35,7 @@ build/spice/.spiceinit:
 	  for f in $(KIT_SPICE)/osdi/*.osdi; do echo "osdi $$f"; done; \
 	  echo "setcs sourcepath = ( \$$sourcepath $(KIT_SPICE)/models $(ROOT) )"; } > $@
 
-sim: rtl build/spice/.spiceinit
+sim: rtl $(PYTHON) build/spice/.spiceinit
 	rm -rf build/sim && mkdir -p build/sim
 	$(PYTHON) sim/by_hand.py benches/column.sp build/sim/column.sp --corner tt
 	cd build/sim && SPICE_USERINIT_DIR=$(ROOT)/build/spice ngspice -b column.sp > column.log 2>&1 || { tail -20 column.log; exit 1; }
@@ -37,9 +43,9 @@ sim: rtl build/spice/.spiceinit
 	$(PYTHON) -m model.plots build/sim doc/column_waveforms.png
 
 # TESTS AND SIGN-OFF
-test: rtl
+test: rtl $(PYTHON)
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/column.toml
+	PATH=$(ROOT)/$(VENV)/bin:$$PATH signoff run signoff/column.toml
 
 clean:
 	rm -rf build

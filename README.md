@@ -19,7 +19,37 @@ each result onto its own hold capacitor and returns eight held channels at 40 kS
 
 ## Results
 
+The table below was written by `sim/results_table.py` from `build/signoff/column/spec/values.csv` of the
+CI run named in its last column (the whole `signoff run signoff/column.toml` on a clean clone, 8 cores).
+Every figure is from the schematic (no block is drawn yet); the noise rows are .noise estimates of the
+schematic, folded by the Python model through the integration window and the sampling, and they exclude
+the electrode's own thermal noise. The last line of that run is SIGNOFF OPEN: every miss is on
+`signoff/pending`, and only SIGNOFF PASS is signed off.
+
 RESULTS_TABLE
+
+CPU_TIMES
+
+## Ports
+
+| port | direction | level | use |
+|---|---|---|---|
+| E1..E8 | in | 10 mVpp full scale | electrode side of each pixel's 3 pF coupling capacitor |
+| IREF | in | 2 uA into the pin | bench reference current |
+| CLK | in | 0 / VDD, 3.2 MHz | clock, both edges used |
+| MODE | in | 0 / VDD | 0 record (40 kS/s a channel), 1 fast (80 kS/s); taken at the next frame start |
+| RST_N | in | 0 / VDD | sequencer reset, active low |
+| OUT1..OUT8 | out | about 0.1 to 0.6 V | held channel voltages, inverting (a rising electrode voltage lowers OUT) |
+| OUT_INT | out | same | the integrator value while it holds |
+| STROBE | out | 0 / VDD | high during each sample phase; its falling edge is the sampling point of OUT_INT |
+| FRAME | out | 0 / VDD | high during pixel 1's slot |
+| VDDP | supply | 1.68 to 1.89 V | pixel top rail |
+| VDD | supply | 1.14 to 1.26 V | base rail |
+| VDUMP | supply | tied to VDD | pixel dump rail, kept apart so its current can be seen |
+| VSS | ground | 0 | |
+
+Output offsets are untrimmed. Each channel's output keeps 9% of its previous sample in record mode and 17%
+in fast mode, so a step is read three or more frames later.
 
 ## Use
 
