@@ -23,7 +23,7 @@ design does about it, and the bench, row or run that covers it. Typical results 
      - X dumps into its own node VDMP, driven apart from VRST. VRST is a follower with a 50 ns time
        constant. The select moves after INT opens.
      - crosstalk bench, both neighbours (row crosstalk); gain bench (row gain_fast_match)
-     - Crosstalk -67.8 dB at tt, -77.3 to -69.3 dB at the other corners (schematic, signoff sim crosstalk of 2026-12-21); fast-to-record difference 0.11 dB at tt
+     - Crosstalk -67.8 dB at tt, -77.3 to -69.3 dB at the other corners (schematic, CI run of 2026-12-21); fast-to-record difference 0.11 dB at tt
    * - R2
      - The hold buffer's input range could not cover the integrator window at ff_hot.
      - serious
@@ -44,7 +44,7 @@ design does about it, and the bench, row or run that covers it. Typical results 
      - serious
      - VC2 comes from a replica of M2 under a 0.25 V drop from VDDP.
      - gain bench prints M1's source-drain voltage (rows gain_record and function at ss_cold)
-     - Record gain 19.26 dB at ss_cold with M1 at 0.264 V of source-drain voltage; function met at ss_cold (schematic, signoff sim gain of 2026-12-21)
+     - Record gain 19.26 dB at ss_cold with M1 at 0.264 V of source-drain voltage; function met at ss_cold (schematic, CI run of 2026-12-21)
    * - R5
      - The gain centre left out the input attenuation and the follower's body effect.
      - serious
@@ -70,7 +70,7 @@ design does about it, and the bench, row or run that covers it. Typical results 
      - Whole-column runs are kept to the rows that need them, and the CPU time of one ss_cold run and of the
        whole CI run are written in the README.
      - CI's own time, printed by the CI script
-     - CI took 1972 s on 8 cores (CI run of 2026-12-21); see the README for one ss_cold column run
+     - CI took 2143 s on 8 cores, and one ss_cold column run 676 s while eight runs shared the cores (CI run of 2026-12-21)
    * - minor
      - A 0 to 10 mV crosstalk step pushes INT 126 mV off centre.
      - minor

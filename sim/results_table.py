@@ -45,6 +45,8 @@ def table(values_path, run):
             lines.append(f"| {row['name']} | {limit(row)} | not run | | | see signoff/pending |")
             continue
         where, value, netlist = pick
+        if len(found[row["name"]]) > 1 and all(item[1] == value for item in found[row["name"]]):
+            where = f"all {len(found[row['name']])} runs"
         source = {"noise": f"{netlist} .noise folded by the model", "model": "model"}.get(row["figure"].split(".")[0], netlist)
         lines.append(f"| {row['name']} | {limit(row)} | {value:.4g} | {where} | {source} | {run} |")
     return "\n".join(lines)

@@ -32,3 +32,9 @@ def test_garbled_value_fails(tmp_path):
     path.write_text("row,where,value,unit,netlist\ngain_record,tt,abc,dB,schematic\n")
     with pytest.raises(ValueError):
         results_table.table(path, "run")
+
+
+def test_equal_values_name_every_run(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nfunction,tt,8.0,channels,schematic\nfunction,ss_hot,8.0,channels,schematic\n")
+    assert "| function | at least 8 channels | 8 | all 2 runs | schematic | run |" in results_table.table(path, "run")

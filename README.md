@@ -26,9 +26,38 @@ schematic, folded by the Python model through the integration window and the sam
 the electrode's own thermal noise. The last line of that run is SIGNOFF OPEN: every miss is on
 `signoff/pending`, and only SIGNOFF PASS is signed off.
 
-RESULTS_TABLE
+| row | limit | worst | corner | source | run |
+|---|---|---|---|---|---|
+| gain_record | at least 17 and at most 22 dB | 17.66 | ss_hot | schematic | CI run of 2026-12-21 |
+| gain_fast_match | at most 0.3 dB | 0.129 | ss_hot | schematic | CI run of 2026-12-21 |
+| noise_record | at most 15 uVrms | 24.84 | ss_hot | schematic .noise folded by the model | CI run of 2026-12-21 |
+| noise_fast | at most 20 uVrms | 25.98 | ss_hot | schematic .noise folded by the model | CI run of 2026-12-21 |
+| crosstalk | at most -60 dB | -67.76 | tt | schematic | CI run of 2026-12-21 |
+| hp_corner | at most 2 Hz | 0.4256 | ff_hot | schematic | CI run of 2026-12-21 |
+| power | at most 130 uW | 104.4 | tt | schematic | CI run of 2026-12-21 |
+| model_gain | at most 0.5 dB | not run | | | see signoff/pending |
+| function_typical | at least 8 channels | 8 | tt | schematic | CI run of 2026-12-21 |
+| function | at least 8 channels | 8 | all 5 runs | schematic | CI run of 2026-12-21 |
+| function_mismatch | at least 8 channels | 8 | all 5 runs | schematic | CI run of 2026-12-21 |
+| buffer_stability | at least 45 deg | 54.36 | ff_cold | schematic | CI run of 2026-12-21 |
+| sequencer_bench | at most 0 mismatches | not run | | | see signoff/pending |
+| sequencer_reset | at most 0 outputs | not run | | | see signoff/pending |
+| flow_route | at most 0 violations | not run | | | see signoff/pending |
+| flow_slack_slow | at least 0 ns | not run | | | see signoff/pending |
+| flow_slack_fast | at least 0 ns | not run | | | see signoff/pending |
+| noise_lfp | at most 50 uVrms | 31.74 | ff_hot | schematic .noise folded by the model | CI run of 2026-12-21 |
+| thd | at most -40 dB | not run | | | see signoff/pending |
 
-CPU_TIMES
+Run times on this 8-core machine, from the same CI run: the whole CI took 2143 s, and one ss_cold
+whole-column run (190 us of simulated time, the column bench) took 676 s while eight such runs shared the
+eight cores. There are 20 whole-column runs in the sign-off (column at five corners and five mismatch
+samples, gain and crosstalk at five corners), so a 2-core machine needs about four times as long.
+
+![Column at typical](doc/column_waveforms.png)
+
+The plot comes from `make sim` (schematic, tt): every channel steps at 50 us in record mode, MODE rises at
+105 us and the column changes to fast mode at the next frame start, and the channels step again at 151 us.
+OUT_INT shows each pixel's integration in turn.
 
 ## Ports
 
