@@ -111,6 +111,6 @@ The tests (pytest, then the whole sign-off, `signoff run signoff/column.toml`):
 | benches/ | ngspice decks: column, gain, crosstalk, hpf, buffer, noise |
 | model/ | noise folding through the integration and the sampling, plots |
 | sizing/ | the gm/ID sweep (`make gmid`, written under build/gmid) |
-| sim/ | writes a bench deck that plain ngspice runs at one corner (`make sim`) |
+| sim/ | writes a bench deck that plain ngspice runs at one corner (`make sim`), and the results table above |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | doc/ | design review table, design notes |

@@ -1,7 +1,8 @@
 # Design notes
 
 Each failure met on the way, with its cause and the fix now in the design. Figures are from schematic runs
-in ngspice at the corner named.
+in ngspice at the corner named, made during the design on 2026-12-21 (block decks by hand and `signoff sim`
+runs of the project's benches), not from the CI run unless it is named.
 
 ## Pixel and bias
 
