@@ -51,7 +51,7 @@ design does about it, and the bench, row or run that covers it. Typical results 
      - C1 is 3 pF, the buffer input has its body on its source, gm is about 61 uS, and the centre is
        19.6 dB at OUT.
      - row gain_record at every corner; row model_gain (not built yet)
-     - Record gain 19.59 dB at tt, inside 19.6 +- 0.3 dB; 17.66 dB at ss_hot and 21.25 dB at ff_cold; non-halving capacitance on INT 0.11 pF (schematic)
+     - Record gain 19.59 dB at tt, inside 19.6 +- 0.3 dB; 17.66 dB at ss_hot and 21.25 dB at ff_cold; non-halving capacitance on INT 0.11 pF (schematic, integrator_core block deck run by hand on 2026-12-21)
    * - R6
      - The sink and its gate filter broke the noise budget at ss_hot.
      - serious
@@ -100,7 +100,7 @@ design does about it, and the bench, row or run that covers it. Typical results 
      - minor
      - Kept under 0.3 pF in the schematic.
      - row gain_fast_match
-     - Record gain 19.59 dB at tt, inside 19.6 +- 0.3 dB; 17.66 dB at ss_hot and 21.25 dB at ff_cold; non-halving capacitance on INT 0.11 pF (schematic)
+     - Record gain 19.59 dB at tt, inside 19.6 +- 0.3 dB; 17.66 dB at ss_hot and 21.25 dB at ff_cold; non-halving capacitance on INT 0.11 pF (schematic, integrator_core block deck run by hand on 2026-12-21)
    * - C1
      - After power-up the pixel gates take minutes to reach their bias when cold, since the pseudo-resistor
        conducts in subthreshold.

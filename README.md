@@ -78,7 +78,8 @@ OUT_INT shows each pixel's integration in turn.
 | VSS | ground | 0 | |
 
 Output offsets are untrimmed. Each channel's output keeps 9% of its previous sample in record mode and 17%
-in fast mode, so a step is read three or more frames later.
+in fast mode (schematic, integrator_core block deck run by hand on 2026-12-21), so a step is read three or
+more frames later.
 
 ## Use
 

@@ -45,6 +45,12 @@ runs of the project's benches), not from the CI run unless it is named.
 - **Fast-mode residual of the previous channel about -76 dB** (-95 dB in record), from the OUT_INT buffer's gate
   charge while it has not settled when reset opens. It is inside the -70 dB target.
 
+- **Record-mode noise over its limit (attempt not adopted).** A filtered VRST reference (a pseudo-resistor onto
+  10 pF ahead of the follower gate), 10 pF on VBP and 8u/4u buffer input devices took record noise at ss_hot
+  from 23.9 to 18.2 uVrms. The filter first pulled the gate 156 mV low, because the follower gate leaks 0.5 to
+  1.7 pA, and a larger follower pair cut the bare VRST loop's margin to 30 degrees. The candidate lost the noise
+  bench's operating point at tt, so the cells stayed as they were and the noise rows stay open.
+
 ## Sequencer and drivers
 
 - **Fast-mode reset lasted 2 h**, so every fast slot came out 11 h long. The reset end was coded as the sample
