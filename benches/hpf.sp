@@ -11,6 +11,10 @@
 .include ../cells/wire_cascode.spice
 .include ../cells/bias_gen.spice
 
+* SOLVER
+* The transient decks' gmin, so that no solver conductance drains G beside its gigaohm pseudo-resistor.
+.option gmin=1e-16
+
 .param vdd=1.2 vddp=1.8
 
 * SUPPLIES

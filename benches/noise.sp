@@ -48,3 +48,7 @@ rloadq outq 0 10meg noisy=0
 * Ci has no DC path while it integrates; this noiseless load only sets the operating point.
 rdc int vrst 100k noisy=0
 
+* INT IMPEDANCE PROBE
+* Zero in the noise runs; the second AC run drives it alone to read the whole INT impedance.
+iprobe vrst int dc 0 ac 0
+

@@ -1,5 +1,3 @@
-"""Integrate-and-dump sampling of a noise spectrum, and the band power of the sampled sequence."""
-
 import numpy as np
 
 BOLTZMANN = 1.380649e-23

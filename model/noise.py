@@ -1,5 +1,3 @@
-"""Noise bench: .noise of one pixel in its integrate state, folded through the integration and the sampling."""
-
 import os
 import subprocess
 import sys
@@ -14,21 +12,25 @@ ROOT = Path(__file__).resolve().parent.parent
 AP_BAND = (300.0, 7500.0)
 LFP_BAND = (1.0, 1000.0)
 PROBE_HZ = 1e3
-LOAD_OHMS = 100e3
+SWEEP = {"points": 20, "start": 0.1, "stop": 20e6}
 
 CONTROL = """
 .control
-noise v(int,vrst) vsig dec 20 0.1 20meg
+noise v(int,vrst) vsig dec {points} {start} {stop}
 setplot noise1
-wrdata {folder}/integrator.dat inoise_spectrum onoise_spectrum
-noise v(vrst) vsig dec 20 0.1 20meg
+wrdata {folder}/integrator.dat onoise_spectrum
+noise v(vrst) vsig dec {points} {start} {stop}
 setplot noise3
 wrdata {folder}/vrst.dat onoise_spectrum
-noise v(outq) vsig dec 20 0.1 20meg
+noise v(outq) vsig dec {points} {start} {stop}
 setplot noise5
 wrdata {folder}/buffer.dat onoise_spectrum
-ac lin 1 {probe} {probe}
-wrdata {folder}/load.dat v(int,vrst)
+ac dec {points} {start} {stop}
+wrdata {folder}/signal.dat v(int,vrst)
+alter vsig acmag=0
+alter iprobe acmag=1
+ac dec {points} {start} {stop}
+wrdata {folder}/impedance.dat v(int,vrst)
 .endc
 """
 
@@ -55,27 +57,52 @@ def spectrum(path, column=1, columns=1):
     return data[:, 0], data[:, 2 * column - 1] ** 2
 
 
-def phasor(path):
+def response(path):
+    """Frequency and complex response from a wrdata file of one complex AC vector."""
     data = read_table(path, 3)
-    return complex(data[0, 1], data[0, 2])
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
-def integrator_load(volts, ohms, frequency):
-    """Signal transconductance and INT capacitance from v(INT) = gm / (1/R + jwC) per volt at the electrode."""
-    inverse = 1 / volts
-    if inverse.real <= 0:
-        raise RuntimeError(f"the INT response {volts:.4g} per volt is not a transconductance into a resistor")
-    gm = 1 / (ohms * inverse.real)
-    return gm, inverse.imag * gm / (2 * np.pi * frequency)
+def at_frequency(frequency, values, target):
+    """A complex response at the target frequencies, interpolated on the log-frequency grid."""
+    target = np.asarray(target, float)
+    if np.any(target < frequency[0] * (1 - 1e-6)) or np.any(target > frequency[-1] * (1 + 1e-6)):
+        raise RuntimeError(f"the sweep {frequency[0]:.3g}..{frequency[-1]:.3g} Hz does not cover the frequencies asked")
+    log_f, log_t = np.log(frequency), np.log(target)
+    return np.interp(log_t, log_f, values.real) + 1j * np.interp(log_t, log_f, values.imag)
 
 
-def mode_figures(mode, frequency, input_psd, vrst_f, vrst_psd, buffer_f, buffer_psd, gm, capacitance, kelvin):
-    """Input-referred band noise of one mode, with its parts, in V rms."""
+def integrator_current(frequency, output_psd, impedance):
+    """PSD (A^2/Hz) of the noise current into INT, recovered from v(INT) through the whole INT impedance."""
+    if len(frequency) != len(output_psd) or len(frequency) != len(impedance):
+        raise RuntimeError("the noise and impedance sweeps do not share one frequency grid")
+    if np.any(np.abs(impedance) == 0):
+        raise RuntimeError("the INT impedance is zero at some frequency")
+    return output_psd / np.abs(impedance) ** 2
+
+
+def in_band_load(signal, impedance, frequency, probe=PROBE_HZ):
+    """Signal transconductance (A/V at the electrode) and INT capacitance, both at the probe frequency."""
+    admittance = complex(1 / at_frequency(frequency, impedance, probe))
+    if admittance.real <= 0 or admittance.imag <= 0:
+        raise RuntimeError(f"the INT admittance {admittance:.4g} S is not a resistor beside a capacitor")
+    transconductance = abs(complex(at_frequency(frequency, signal, probe)) * admittance)
+    return transconductance, admittance.imag / (2 * np.pi * probe)
+
+
+def mode_figures(mode, frequency, current_psd, vrst_f, vrst_psd, buffer_f, buffer_psd, gm, capacitance, kelvin):
+    """Input-referred band noise of one mode, with its parts, in V rms.
+
+    The INT current is integrated over the window and referred by the in-band transconductance, so a
+    source behind the wire pole keeps the signal's own filtering. VRST, reset and hold noise are voltages
+    sampled at the slot end, referred by the integrator gain.
+    """
     timing = MODES[mode]
     window, rate = timing["integration_s"], timing["rate_hz"]
     ci = capacitance * timing["ci_share"]
     gain = gm * window / ci
-    hold = MODES[mode]["hold_f"]
+    hold = timing["hold_f"]
+    input_psd = current_psd / gm ** 2
     parts = {
         "pixel_wire_sink": folding.band_rms(frequency, input_psd, window, rate, *AP_BAND),
         "reset_ktc": folding.sampled_white_rms(folding.ktc(ci, kelvin), rate, *AP_BAND) / gain,
@@ -84,16 +111,16 @@ def mode_figures(mode, frequency, input_psd, vrst_f, vrst_psd, buffer_f, buffer_
         "buffer": folding.band_rms(buffer_f, buffer_psd, 0.0, rate, *AP_BAND) / gain,
     }
     total = float(np.sqrt(sum(value ** 2 for value in parts.values())))
+    sampled_share = (LFP_BAND[1] - LFP_BAND[0]) / (AP_BAND[1] - AP_BAND[0])
     lfp = float(np.sqrt(folding.band_rms(frequency, input_psd, window, rate, *LFP_BAND) ** 2
-                        + sum(value ** 2 for key, value in parts.items() if key != "pixel_wire_sink")
-                        * (LFP_BAND[1] - LFP_BAND[0]) / (AP_BAND[1] - AP_BAND[0])))
+                        + sum(value ** 2 for key, value in parts.items() if key != "pixel_wire_sink") * sampled_share))
     return total, lfp, parts, gain
 
 
 def deck_text(header, netlist, body, folder):
     """The noise deck. The header comes last, because the last .param wins and the corner's supplies must win."""
     return (f"* noise of one pixel in its integrate state\n.include {netlist}\n{body}\n.include {header}\n"
-            + CONTROL.format(folder=folder, probe=PROBE_HZ) + ".end\n")
+            + CONTROL.format(folder=folder, **SWEEP) + ".end\n")
 
 
 def main():
@@ -103,7 +130,8 @@ def main():
     deck = folder / "noise_run.sp"
     body = (ROOT / "benches/noise.sp").read_text().split("\n", 1)[1]
     deck.write_text(deck_text(header, netlist, body, folder))
-    for old in ("integrator.dat", "vrst.dat", "buffer.dat", "load.dat"):
+    written = ("integrator.dat", "vrst.dat", "buffer.dat", "signal.dat", "impedance.dat")
+    for old in written:
         (folder / old).unlink(missing_ok=True)
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
@@ -113,17 +141,21 @@ def main():
     if "Transient op" in log:
         sys.exit(f"the operating point converged only through ngspice's transient fallback; see {folder / 'noise_ngspice.log'}")
 
-    frequency, input_psd = spectrum(folder / "integrator.dat", 1, 2)
+    frequency, output_psd = spectrum(folder / "integrator.dat")
     vrst_f, vrst_psd = spectrum(folder / "vrst.dat")
     buffer_f, buffer_psd = spectrum(folder / "buffer.dat")
-    gm, capacitance = integrator_load(phasor(folder / "load.dat"), LOAD_OHMS, PROBE_HZ)
+    signal_f, signal = response(folder / "signal.dat")
+    impedance_f, impedance = response(folder / "impedance.dat")
+    impedance_on_grid = at_frequency(impedance_f, impedance, frequency)
+    current_psd = integrator_current(frequency, output_psd, impedance_on_grid)
+    gm, capacitance = in_band_load(at_frequency(signal_f, signal, frequency), impedance_on_grid, frequency)
 
     print("note: figures are .noise estimates folded by the model; they exclude the electrode's own thermal noise")
     print(f"signal_gm_us = {gm * 1e6:.4g}")
     print(f"ci_record_pf = {capacitance * 1e12:.4g}")
     figures = {}
     for mode in ("record", "fast"):
-        total, lfp, parts, gain = mode_figures(mode, frequency, input_psd, vrst_f, vrst_psd, buffer_f, buffer_psd,
+        total, lfp, parts, gain = mode_figures(mode, frequency, current_psd, vrst_f, vrst_psd, buffer_f, buffer_psd,
                                                gm, capacitance, kelvin)
         figures[mode] = (total, lfp)
         print(f"{mode}_int_gain = {gain:.4g}")

@@ -1,5 +1,3 @@
-"""Waveform plot of a column run at typical: held outputs, OUT_INT and the frame marker."""
-
 import sys
 from pathlib import Path
 

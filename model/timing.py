@@ -1,5 +1,3 @@
-"""Column timing of both modes, from the 3.2 MHz clock."""
-
 CLOCK_HZ = 3.2e6
 HALF_PERIOD_S = 0.5 / CLOCK_HZ
 CHANNELS = 8

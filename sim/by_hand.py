@@ -1,5 +1,3 @@
-"""Write a bench deck that plain ngspice runs at one corner: kit models and leaf cells ahead of the bench."""
-
 import argparse
 import tomllib
 from pathlib import Path

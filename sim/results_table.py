@@ -1,5 +1,3 @@
-"""Write the README's table of results from a sign-off run's values.csv."""
-
 import argparse
 import csv
 import tomllib

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Sweep gm/ID tables of the SG13G2 devices that the column uses, at the corners of the limits file."""
 
 import argparse
 import csv
