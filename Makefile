@@ -8,7 +8,7 @@ ROOT := $(CURDIR)
 
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all rtl gmid sim test clean
+.PHONY: all rtl gmid sim test clean crossings
 
 all: rtl
 
@@ -49,3 +49,18 @@ test: rtl $(PYTHON)
 
 clean:
 	rm -rf build
+
+# CROSSINGS
+# Each block's short bench at the crossings of the ranges that the sign-off corners leave out.
+# Written to build/crossings/record.txt; run outside CI.
+CROSSING_BENCHES := hpf buffer noise headroom
+CROSSING_CORNERS := ss_cold_vdump_high ff_hot_vdd_low tt_passives_wcs tt_passives_bcs
+
+crossings: rtl $(PYTHON)
+	mkdir -p build/crossings
+	: > build/crossings/record.txt
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  PATH=$(ROOT)/$(VENV)/bin:$$PATH signoff sim sim/crossings.toml $$bench --corner $$corner \
+	    >> build/crossings/record.txt 2>&1 || echo "$$bench $$corner: run failed" >> build/crossings/record.txt; \
+	done; done
+	grep -v '^Not a sign-off' build/crossings/record.txt

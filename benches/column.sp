@@ -3,32 +3,33 @@
 
 * STEPS
 * Levels a, b, c stay within +-5 mV, with steps of both signs and unequal sizes.
-.param t1=50.25u tmode=105u tback=100u t2=150.875u
+.param t1=50.25u tmode=55u tback=80u t2=100.875u
 .param a1=-5m b1=5m c1=-3m a2=5m b2=-5m c2=2m a3=-2m b3=4m c3=-4m a4=3m b4=-5m c4=5m
 .param a5=0 b5=5m c5=-5m a6=4m b6=-1m c6=3m a7=-5m b7=1m c7=-2m a8=2m b8=-4m c8=4m
 .param m1=b1 m2=b2 m3=b3 m4=b4 m5=b5 m6=b6 m7=b7 m8=b8
 
 .save v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out_int) v(frame) v(strobe) v(mode)
 + v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7) v(s8) v(vdd) v(vddp) i(vdd) i(vddp)
-.tran 10n 190.5u 0 50n
+.tran 10n 116u 0 50n
 
 .control
+* XSPICE drops trtol to 1 for the whole circuit when a bridge is present; the default of 7 halves the
+* time points and changed the gains by less than 0.01 dB at tt.
+set xtrtol=7
 * Refuse an operating point that only the transient fallback found.
 optran 1 1 1 0 1u 0
 run
 wrdata column_waves.dat v(out1) v(out4) v(out5) v(out_int) v(frame) v(strobe) v(mode)
 
 * FRAME EDGES
-* The record frame starts 1.25 us after time zero; f_n and g_n are record and fast frame starts.
-meas tran f2 when v(frame)=0.6 rise=3
-meas tran f3 when v(frame)=0.6 rise=4
-meas tran f5 when v(frame)=0.6 rise=6
-meas tran g1 when v(frame)=0.6 rise=7
-meas tran g2 when v(frame)=0.6 rise=8
-meas tran g3 when v(frame)=0.6 rise=9
-meas tran g5 when v(frame)=0.6 rise=11
-let record_frame_us = (f3 - f2) * 1e6
-let fast_frame_us = (g3 - g2) * 1e6
+* The record frame starts 1.25 us after time zero and fast mode at the fourth frame; f_n and g_n are
+* record and fast frame starts.
+meas tran f3 when v(frame)=0.6 rise=3
+meas tran f4 when v(frame)=0.6 rise=4
+meas tran g3 when v(frame)=0.6 rise=6
+meas tran g4 when v(frame)=0.6 rise=7
+let record_frame_us = (f4 - f3) * 1e6
+let fast_frame_us = (g4 - g3) * 1e6
 print record_frame_us fast_frame_us
 let mode_ok = (record_frame_us gt 24.9) & (record_frame_us lt 25.1) & (fast_frame_us gt 12.4) & (fast_frame_us lt 12.6)
 if mode_ok lt 0.5
@@ -36,11 +37,11 @@ if mode_ok lt 0.5
 end
 
 * READ TIMES
-* a before the record step, b three frames after it, c before the fast step, d three frames after it
-let ta = f2 - 1.2u
-let tb = f5 + 1u
-let tc = g2 - 1.2u
-let td = g5 + 0.5u
+* a before the record step, b one frame after it, c before the fast step, d one frame after it
+let ta = f3 - 1.2u
+let tb = f4 + 1u
+let tc = g3 - 1.2u
+let td = g4 + 1u
 
 * CHANNELS
 let channels_ok = 0
@@ -68,14 +69,14 @@ print channels_ok
 * OUT_INT AT THE FALLING EDGE OF STROBE
 * Channel 4 in the first frame after each step: OUT_INT when STROBE falls at the end of its sample phase,
 * against OUT4 once it has settled on that sample.
-let t_record = f2 + 12.4u
-let t_fast = g2 + 6.15u
+let t_record = f3 + 12.4u
+let t_fast = g3 + 6.15u
 meas tran strobe_record when v(strobe)=0.6 fall=1 td=$&t_record
 meas tran strobe_fast when v(strobe)=0.6 fall=1 td=$&t_fast
 meas tran out_int_record find v(out_int) at=$&strobe_record
 meas tran out_int_fast find v(out_int) at=$&strobe_fast
-let t_held_record = f3 + 1u
-let t_held_fast = g3 + 0.5u
+let t_held_record = f4 + 1u
+let t_held_fast = g4 + 0.5u
 meas tran held_record find v(out4) at=$&t_held_record
 meas tran held_fast find v(out4) at=$&t_held_fast
 let out_int_record_mv = (out_int_record - held_record) * 1e3
@@ -86,7 +87,7 @@ print out_int_record_mv out_int_fast_mv out_int_error_mv
 * POWER
 * Record mode, VDDP and VDD only: the dump current is not credited.
 let supply_w = -v(vddp) * i(vddp) - v(vdd) * i(vdd)
-meas tran power_w avg supply_w from=$&f2 to=$&f3
+meas tran power_w avg supply_w from=$&f3 to=$&f4
 let power_uw = power_w * 1e6
 print power_uw
 .endc

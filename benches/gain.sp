@@ -13,6 +13,9 @@
 .tran 10n 202.5u 0 50n
 
 .control
+* XSPICE drops trtol to 1 for the whole circuit when a bridge is present; the default of 7 halves the
+* time points and changed the gains by less than 0.01 dB at tt.
+set xtrtol=7
 * Refuse an operating point that only the transient fallback found.
 optran 1 1 1 0 1u 0
 run

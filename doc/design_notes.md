@@ -100,3 +100,30 @@ runs of the project's benches), not from the CI run unless it is named.
 - **OUT_INT is 4.1 to 5.0 mV from the held channel value at the falling edge of STROBE in fast mode** (0.16 mV
   in record at tt). The OUT_INT buffer has not finished following the charge sharing with the hold capacitor
   within the 156 ns sample phase. This stays open.
+
+## Second pass: noise model, CI time and crossings
+
+Figures in this section are from `signoff sim` runs of the schematic on 2026-12-22, at the corner named.
+
+- **The noise model counted base noise above the wire pole as input noise.** It divided the INT noise by the
+  frequency-dependent signal transconductance, which falls above the wire pole near 3 MHz, so the sinc images
+  collected noise that rose as f squared. The noise bench now reads the whole INT impedance with a second AC
+  run (a current probe on INT), recovers the INT noise current with it, folds that current and refers it by
+  the transconductance at 1 kHz. At ss_hot the pixel, wire and sink part fell from 14.7 to 9.14 uVrms in
+  record mode and to 9.88 uVrms in fast mode, and the noise rows read 20.45 and 17.6 uVrms.
+- **Whole-column runs spent half their time points on a forced trtol of 1.** ngspice sets trtol to 1 for the
+  whole circuit once an XSPICE device is present (the bridges and d_cosim), and 75% of the time points fell
+  in the first 16 ns after a clock edge. `set xtrtol=7` restores the default. On the gain bench at tt it cut
+  the CPU time from 661 to 304 s and moved record gain by 0.0007 dB, fast gain by 0.0011 dB and their
+  difference by 0.0018 dB (19.591/19.475 dB against 19.591/19.476 dB). trtol given as an option, a 200 ns
+  step cap and gear gave the same time points as before.
+- **The column deck ran three frames after each step.** Function needs one sample after the step, so the deck
+  now reads one frame after each step and changes mode at the frame after the record read. It simulates
+  116 us instead of 190.5 us, and at tt it gave 8 channels, record gains of -8.05 to -8.90 (91% of the settled
+  step, because of the 9% hold memory) and 104.4 uW.
+- **The hpf bench kept ngspice's default gmin.** With the transient decks' 1e-16 S the corner is 0.2246 Hz at
+  tt and 0.4256 Hz at ff_hot, the same to four digits as with the default, so the default did not raise it.
+- **A swept .dc found a wrong operating point for the headroom bench.** Sweeping INT across its window from
+  the low end gave W near 1.5 V and VRST near 1.3 V. The bench now solves one operating point with three
+  copies of the pixel pair and cascode, one at each end of the window and one at its centre.
+
