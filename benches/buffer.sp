@@ -158,6 +158,7 @@ if $failed ne 0
 end
 let phase_margin_deg = $worst
 print phase_margin_deg
+shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 
 .end

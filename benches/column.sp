@@ -90,5 +90,6 @@ let supply_w = -v(vddp) * i(vddp) - v(vdd) * i(vdd)
 meas tran power_w avg supply_w from=$&f3 to=$&f4
 let power_uw = power_w * 1e6
 print power_uw
+shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 .end

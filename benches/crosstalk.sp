@@ -44,5 +44,6 @@ print own next_db previous_db worst_db
 let far_db = 20 * log10(max(abs(out8_b - out8_a), 1e-9) / own)
 let tissue_step_uv = (tissue_b - tissue_a) * 1e6
 print far_db tissue_step_uv
+shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 .end

@@ -61,5 +61,6 @@ print record_db fast_db fast_delta_db
 * M1 HEADROOM
 let m1_vsd_trace = v(xcol.vddp4) - v(xcol.xpix4.d1)
 meas tran m1_vsd avg m1_vsd_trace from=$&ta to=$&tb
+shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 .end

@@ -77,6 +77,7 @@ let m2_vsd_dump_v = v(xdump_pixel_mid.d1) - v(xdump_pixel_mid.d2)
 let cascode_vsd_v = v(w_high) - v(xcascode_high.x)
 let sink_vds_v = v(xcascode_low.x)
 print w_mid_v vrst_mid_v w_error_mv m1_vsd_v m2_vsd_wire_v m2_vsd_dump_v cascode_vsd_v sink_vds_v
+shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 
 .end

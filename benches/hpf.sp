@@ -94,6 +94,7 @@ meas ac corner_hz when current=half_current cross=1
 meas ac gate_corner_hz when gate=half_gate cross=1
 let gm_us = band_current*1e6
 print gm_us
+shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 
 .end

@@ -1,4 +1,5 @@
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -164,6 +165,8 @@ def main():
     print(f"record_ap_uvrms = {figures['record'][0] * 1e6:.4g}")
     print(f"fast_ap_uvrms = {figures['fast'][0] * 1e6:.4g}")
     print(f"record_lfp_uvrms = {figures['record'][1] * 1e6:.4g}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
