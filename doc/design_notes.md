@@ -123,6 +123,8 @@ Figures in this section are from `signoff sim` runs of the schematic on 2026-12-
   step, because of the 9% hold memory) and 104.4 uW.
 - **The hpf bench kept ngspice's default gmin.** With the transient decks' 1e-16 S the corner is 0.2246 Hz at
   tt and 0.4256 Hz at ff_hot, the same to four digits as with the default, so the default did not raise it.
+  The noise bench loses its operating point at ss_cold with 1e-16 S (transient fallback), and at the other
+  four corners it gave the same figures to four digits as the default, so it keeps the default.
 - **A swept .dc found a wrong operating point for the headroom bench.** Sweeping INT across its window from
   the low end gave W near 1.5 V and VRST near 1.3 V. The bench now solves one operating point with three
   copies of the pixel pair and cascode, one at each end of the window and one at its centre.
