@@ -1,4 +1,4 @@
-* headroom: pixels on the wire and on their dump, the cascode and the sink across the INT window
+* headroom: a pixel on the wire, a pixel on its dump, the cascode and the sink across the INT window
 
 * SOLVER
 * The transient decks' gmin, so that no solver conductance drains G beside its gigaohm pseudo-resistor.
@@ -13,70 +13,80 @@ vdump vdump 0 {vdd}
 iref vdd iref 2u
 rref vdd iref 100meg
 
-* BIAS AND SELECT
-* Each copy below has one pixel selected onto its wire and one steered into its dump, with X on INT
-* held at the low end, the centre or the high end of the window around VRST. The pixel gates sit on
-* VB through the electrode side of C1 tied to VB.
-xbias iref vb vpr vc2 vcg vsnk vsf vrst vrst vdmp vbp vddp vdd 0 bias_gen
+* PIXELS
+* Pixel 1 is selected onto the wire and pixel 2 steers into its dump. Their gates sit on VB through the
+* electrode side of C1 tied to VB.
 xrail vddp vddp_shank Rparasitic r=4.4
+xtap1 vddp_shank vddp1 Rparasitic r=0.5
+xtap2 vddp_shank vddp2 Rparasitic r=0.5
+xwire_pixel vb wire_far vb vpr vc2 sel_off sel_on vddp1 vdump pixel
+xdump_pixel vb wire_far vb vpr vc2 sel_on sel_off vddp2 vdump pixel
 vsel_on sel_on 0 0
 vsel_off sel_off 0 {vdd}
 
-* LOW END OF THE WINDOW
-xtap_wire_low vddp_shank vddp_wire_low Rparasitic r=0.5
-xtap_dump_low vddp_shank vddp_dump_low Rparasitic r=0.5
-xwire_pixel_low vb far_low vb vpr vc2 sel_off sel_on vddp_wire_low vdump pixel
-xdump_pixel_low vb far_low vb vpr vc2 sel_on sel_off vddp_dump_low vdump pixel
-xwire_far_low far_low 0 cparasitic c=2p
-xwire_r_low far_low w_low Rparasitic r=2k
-xwire_base_low w_low 0 cparasitic c=2p
-xcascode_low w_low int_low vdmp vcg vsnk vsf vdd 0 0 vdd vdd 0 wire_cascode
-vwindow_low int_low vrst dc -0.15
+* SHANK WIRE
+xwire_far wire_far 0 cparasitic c=2p
+xwire_r wire_far wire Rparasitic r=2k
+xwire_base wire 0 cparasitic c=2p
 
-* MID END OF THE WINDOW
-xtap_wire_mid vddp_shank vddp_wire_mid Rparasitic r=0.5
-xtap_dump_mid vddp_shank vddp_dump_mid Rparasitic r=0.5
-xwire_pixel_mid vb far_mid vb vpr vc2 sel_off sel_on vddp_wire_mid vdump pixel
-xdump_pixel_mid vb far_mid vb vpr vc2 sel_on sel_off vddp_dump_mid vdump pixel
-xwire_far_mid far_mid 0 cparasitic c=2p
-xwire_r_mid far_mid w_mid Rparasitic r=2k
-xwire_base_mid w_mid 0 cparasitic c=2p
-xcascode_mid w_mid int_mid vdmp vcg vsnk vsf vdd 0 0 vdd vdd 0 wire_cascode
-vwindow_mid int_mid vrst dc 0
+* BASE
+* X steered onto INT, which the source holds inside its window around VRST.
+xbias iref vb vpr vc2 vcg vsnk vsf vrst vrst vdmp vbp vddp vdd 0 bias_gen
+xcascode wire int vdmp vcg vsnk vsf vdd 0 0 vdd vdd 0 wire_cascode
+vwindow int vrst dc 0
 
-* HIGH END OF THE WINDOW
-xtap_wire_high vddp_shank vddp_wire_high Rparasitic r=0.5
-xtap_dump_high vddp_shank vddp_dump_high Rparasitic r=0.5
-xwire_pixel_high vb far_high vb vpr vc2 sel_off sel_on vddp_wire_high vdump pixel
-xdump_pixel_high vb far_high vb vpr vc2 sel_on sel_off vddp_dump_high vdump pixel
-xwire_far_high far_high 0 cparasitic c=2p
-xwire_r_high far_high w_high Rparasitic r=2k
-xwire_base_high w_high 0 cparasitic c=2p
-xcascode_high w_high int_high vdmp vcg vsnk vsf vdd 0 0 vdd vdd 0 wire_cascode
-vwindow_high int_high vrst dc 0.15
+* The sink gate sits behind gigaohms, and a first guess near VSNK lets the operating point converge at
+* ss_cold without the transient fallback.
+.nodeset v(xcascode.sg)=0.85
 
 .control
-op
-if $sim_status ne 0
-  echo "Error: the operating point did not converge"
-  quit 1
-end
-let gate_error = abs(v(xwire_pixel_mid.g) - v(vb))
-if gate_error > 10m
-  echo "Error: the pixel gate sits $&gate_error V off VB, so the point is not the circuit's"
-  quit 1
+* Refuse an operating point that only the transient fallback found.
+optran 1 1 1 0 1u 0
+
+* WINDOW CENTRE, THEN ITS ENDS
+* Each end starts from the centre's solution.
+foreach level 0 -0.15 0.15
+  alter vwindow dc = $level
+  op
+  if $sim_status ne 0
+    echo "Error: the operating point did not converge with INT at VRST + $level V"
+    quit 1
+  end
+  let gate_error = abs(v(xwire_pixel.g) - v(vb))
+  let sink_gate_error = abs(v(xcascode.sg) - v(vsnk))
+  if (gate_error > 1m) | (sink_gate_error > 1m)
+    echo "Error: the pixel gate or the sink gate sits over 1 mV off its bias, so the point is not the circuit's"
+    quit 1
+  end
+  let w_now = v(wire)
+  let m1_now = min(v(vddp1) - v(xwire_pixel.d1), v(vddp2) - v(xdump_pixel.d1))
+  let m2_wire_now = v(xwire_pixel.d1) - v(xwire_pixel.d2)
+  let m2_dump_now = v(xdump_pixel.d1) - v(xdump_pixel.d2)
+  let cascode_now = v(wire) - v(xcascode.x)
+  let sink_now = v(xcascode.x)
+  let offset_now = 1e9 * i(vwindow)
+  let vrst_now = v(vrst)
+  set w_$level = $&w_now
+  set m1_$level = $&m1_now
+  set m2_wire_$level = $&m2_wire_now
+  set m2_dump_$level = $&m2_dump_now
+  set cascode_$level = $&cascode_now
+  set sink_$level = $&sink_now
+  set offset_$level = $&offset_now
+  set vrst_$level = $&vrst_now
 end
 
 * FIGURES
-let w_mid_v = v(w_mid)
-let vrst_mid_v = v(vrst)
-let w_error_mv = 1e3 * max(max(abs(v(w_low) - 1), abs(v(w_mid) - 1)), abs(v(w_high) - 1))
-let m1_vsd_v = min(v(vddp_wire_mid) - v(xwire_pixel_mid.d1), v(vddp_dump_mid) - v(xdump_pixel_mid.d1))
-let m2_vsd_wire_v = min(min(v(xwire_pixel_low.d1) - v(xwire_pixel_low.d2), v(xwire_pixel_mid.d1) - v(xwire_pixel_mid.d2)), v(xwire_pixel_high.d1) - v(xwire_pixel_high.d2))
-let m2_vsd_dump_v = v(xdump_pixel_mid.d1) - v(xdump_pixel_mid.d2)
-let cascode_vsd_v = v(w_high) - v(xcascode_high.x)
-let sink_vds_v = v(xcascode_low.x)
-print w_mid_v vrst_mid_v w_error_mv m1_vsd_v m2_vsd_wire_v m2_vsd_dump_v cascode_vsd_v sink_vds_v
+let pixel_sink_na = $offset_0
+let w_mid_v = $w_0
+let vrst_mid_v = $vrst_0
+let w_error_mv = 1e3 * max(max(abs($w_0 - 1), abs($w_-0.15 - 1)), abs($w_0.15 - 1))
+let m1_vsd_v = min(min($m1_0, $m1_-0.15), $m1_0.15)
+let m2_vsd_wire_v = min(min($m2_wire_0, $m2_wire_-0.15), $m2_wire_0.15)
+let m2_vsd_dump_v = min(min($m2_dump_0, $m2_dump_-0.15), $m2_dump_0.15)
+let cascode_vsd_v = $cascode_0.15
+let sink_vds_v = $sink_-0.15
+print pixel_sink_na w_mid_v vrst_mid_v w_error_mv m1_vsd_v m2_vsd_wire_v m2_vsd_dump_v cascode_vsd_v sink_vds_v
 shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 

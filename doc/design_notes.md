@@ -126,6 +126,7 @@ Figures in this section are from `signoff sim` runs of the schematic on 2026-12-
   The noise bench loses its operating point at ss_cold with 1e-16 S (transient fallback), and at the other
   four corners it gave the same figures to four digits as the default, so it keeps the default.
 - **A swept .dc found a wrong operating point for the headroom bench.** Sweeping INT across its window from
-  the low end gave W near 1.5 V and VRST near 1.3 V. The bench now solves one operating point with three
-  copies of the pixel pair and cascode, one at each end of the window and one at its centre.
-
+  the low end gave W near 1.5 V and VRST near 1.3 V, and at ss_cold the solver reached its point only
+  through the transient fallback, with the sink gate 76 mV off VSNK (2 uA of false pixel-to-sink offset).
+  The bench now refuses the fallback, starts the sink gate near VSNK, solves the window centre first and
+  each end from it, and stops when G or SG sits over 1 mV off its bias.
