@@ -8,14 +8,14 @@ ROOT := $(CURDIR)
 
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all rtl gmid sim test clean
+.PHONY: all rtl gmid layout sim test clean
 
-all: rtl
+all: rtl layout
 
 # PYTHON PACKAGES
 $(PYTHON):
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --no-cache-dir --quiet numpy scipy matplotlib pytest
+	$(VENV)/bin/pip install --no-cache-dir --quiet numpy scipy matplotlib pytest gdstk
 
 # SEQUENCER FOR D_COSIM
 rtl: build/sequencer.vvp
@@ -23,6 +23,16 @@ rtl: build/sequencer.vvp
 build/sequencer.vvp: $(RTL)
 	mkdir -p build
 	iverilog -g2012 -o $@ $(RTL)
+
+# DRAWN INTEGRATOR CORE
+layout: build/gds/integrator_core.gds
+
+build/gds/integrator_core.gds: layout/integrator_core.py $(PYTHON)
+	mkdir -p build/gds
+	$(PYTHON) layout/integrator_core.py $@
+
+doc/integrator_core_layout.png: build/gds/integrator_core.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< $@
 
 # GM/ID TABLES
 gmid: $(PYTHON)
@@ -43,9 +53,10 @@ sim: rtl $(PYTHON) build/spice/.spiceinit
 	$(PYTHON) -m model.plots build/sim doc/column_waveforms.png
 
 # TESTS AND SIGN-OFF
-test: rtl $(PYTHON)
+test: rtl layout $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 	PATH=$(ROOT)/$(VENV)/bin:$$PATH signoff run signoff/column.toml
+	PATH=$(ROOT)/$(VENV)/bin:$$PATH signoff run signoff/integrator_core.toml
 
 clean:
 	rm -rf build
