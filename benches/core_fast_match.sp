@@ -6,16 +6,17 @@
 .param vdd=1.2 vddp=1.8
 
 * MODE AND PHASES
-* fast = 1 integrates half the time on half of Ci. still = 1 holds INT on the cascode for the
-* admittance runs, with every sampling switch open and no DC current into X.
+* fast = 1 integrates half the time on half of Ci. still = 1 opens one long window with no
+* current at X and no output impedance, into which a known charge is put on INT.
 .param fast=0 still=0
-.param half_period=156.25n edge=1n t0=0.4u
-.param slot={(20 - 10 * fast) * half_period}
-.param window={(16 - 8 * fast) * half_period}
+.param half_period=156.25n edge=1n
+.param t0={0.4u - 0.38u * still}
+.param slot={(20 - 10 * fast) * half_period + 100u * still}
+.param window={(16 - 8 * fast) * half_period + 90u * still}
 .param sample={(2 - fast) * half_period}
 .param step_at={t0 + 4 * slot - 0.5 * sample}
 .param current_a={-145n * (1 - still)} current_b={145n * (1 - still)}
-.param high={vdd * (1 - still)} low={vdd * still}
+.param charge_current={1u * still}
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
@@ -28,33 +29,33 @@ xbias iref vb vpr vc2 vcg vsnk vsf vrst vrst vdmp vbp vddp vdd 0 bias_gen
 * The selected pixel's net current behind the cascode's output impedance, the X node's 45 fF of
 * cascode, sink and steering junctions, and the steering pair as the cascode cell draws it.
 iin vrst x pwl(0 {current_a} {step_at} {current_a} {step_at + 10n} {current_b})
-xrout x vrst Rparasitic r=20meg
+xrout x vrst Rparasitic r={20meg * (1 + 1e20 * still)}
 xcx x 0 cparasitic c=45f
 xin x int_on int 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
 xip x int_on_n int vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xdn x dmp_on vdmp 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
 xdp x dmp_on_n vdmp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
-* ADMITTANCE PROBE
-* The admittance runs drive INT itself, because the steering switch in series would hide part of Ci.
-iprobe vrst int dc 0 ac 1
+* CHARGE PROBE
+* 75 fC put straight on INT, 100 ns after the window opens, and the same charge on two loose CIA units
+icharge vrst int pulse(0 {charge_current} 100n 1n 1n 74n 1)
 
 * PHASE SOURCES
 * INT closes at t0 + n slot for one window; DMP breaks 2 ns before and makes 2 ns after. SMP4
 * closes 3 ns after INT opens and opens 5 ns before RST closes, and RST opens 5 ns before INT
 * closes. Until t0 every hold capacitor and Ci sit on VRST, as in the column's reset state.
-vint int_on_s 0 pulse({low} {vdd} {t0} {edge} {edge} {window - edge} {slot})
-vint_n int_on_n_s 0 pulse({high} 0 {t0} {edge} {edge} {window - edge} {slot})
-vdmp dmp_on_s 0 pulse({high} 0 {t0 - 3n} {edge} {edge} {window + 4n} {slot})
-vdmp_n dmp_on_n_s 0 pulse({low} {vdd} {t0 - 3n} {edge} {edge} {window + 4n} {slot})
-vrst rst_on_s 0 pulse({high} 0 {t0 - 6n} {edge} {edge} {window + sample + 5n} {slot})
-vrst_n rst_on_n_s 0 pulse({low} {vdd} {t0 - 6n} {edge} {edge} {window + sample + 5n} {slot})
-vsmp smp_pulse 0 pulse(0 {high} {t0 + window + 3n} {edge} {edge} {sample - 9n} {slot})
-vsmp_n smp_n_pulse 0 pulse(0 {-high} {t0 + window + 3n} {edge} {edge} {sample - 9n} {slot})
-vsmp_start smp_start 0 pwl(0 {high} {t0 - 11n} {high} {t0 - 10n} 0)
-vsmp_n_start smp_n_start 0 pwl(0 {low} {t0 - 11n} {low} {t0 - 10n} {vdd})
-vsmp4 smp_on4_s smp_pulse pwl(0 {high} {t0 - 11n} {high} {t0 - 10n} 0)
-vsmp_n4 smp_on_n4_s smp_n_pulse pwl(0 {low} {t0 - 11n} {low} {t0 - 10n} {vdd})
+vint int_on_s 0 pulse(0 {vdd} {t0} {edge} {edge} {window - edge} {slot})
+vint_n int_on_n_s 0 pulse({vdd} 0 {t0} {edge} {edge} {window - edge} {slot})
+vdmp dmp_on_s 0 pulse({vdd} 0 {t0 - 3n} {edge} {edge} {window + 4n} {slot})
+vdmp_n dmp_on_n_s 0 pulse(0 {vdd} {t0 - 3n} {edge} {edge} {window + 4n} {slot})
+vrst rst_on_s 0 pulse({vdd} 0 {t0 - 6n} {edge} {edge} {window + sample + 5n} {slot})
+vrst_n rst_on_n_s 0 pulse(0 {vdd} {t0 - 6n} {edge} {edge} {window + sample + 5n} {slot})
+vsmp smp_pulse 0 pulse(0 {vdd} {t0 + window + 3n} {edge} {edge} {sample - 9n} {slot})
+vsmp_n smp_n_pulse 0 pulse(0 {-vdd} {t0 + window + 3n} {edge} {edge} {sample - 9n} {slot})
+vsmp_start smp_start 0 pwl(0 {vdd} {t0 - 11n} {vdd} {t0 - 10n} 0)
+vsmp_n_start smp_n_start 0 pwl(0 0 {t0 - 11n} 0 {t0 - 10n} {vdd})
+vsmp4 smp_on4_s smp_pulse pwl(0 {vdd} {t0 - 11n} {vdd} {t0 - 10n} 0)
+vsmp_n4 smp_on_n4_s smp_n_pulse pwl(0 0 {t0 - 11n} 0 {t0 - 10n} {vdd})
 vhalf half_on_s 0 {vdd * (1 - fast)}
 vhalf_n half_on_n_s 0 {vdd * fast}
 vpark park_on_s 0 {vdd * fast}
@@ -122,26 +123,13 @@ rout7 out7 0 10meg
 rout8 out8 0 10meg
 rout_int out_int 0 10meg
 
-* HOLD NODE LEVELS
-* The admittance runs leave every hold node open, so each gets 1 TOhm to VRST to give the operating
-* point a level. The transients see 1e30 Ohm.
-.param leak={1e12 + 1e30 * (1 - still)}
-rleak1 ch1 vrst {leak}
-rleak2 ch2 vrst {leak}
-rleak3 ch3 vrst {leak}
-rleak4 ch4 vrst {leak}
-rleak5 ch5 vrst {leak}
-rleak6 ch6 vrst {leak}
-rleak7 ch7 vrst {leak}
-rleak8 ch8 vrst {leak}
-
 * DRAWN CIA ALONE
-* Two loose units at the same corner give the capacitance that the INT admittance is measured against.
-vunits units 0 dc 0 ac 1
+iunits 0 units pulse(0 {charge_current} 100n 1n 1n 74n 1)
+runits units 0 1e12
 xunit1 units 0 cap_cmim w=49.95u l=49.95u
 xunit2 units 0 cap_cmim w=49.95u l=49.95u
 
-.save v(ch4) v(int) v(vrst) i(vunits)
+.save v(ch4) v(int) v(vrst) v(units)
 
 .control
 * Refuse an operating point that only the transient fallback found.
@@ -177,18 +165,24 @@ let fast_step_mv = $step_1
 let fast_delta_db = abs(20 * log10(fast_step_mv / record_step_mv))
 print record_step_mv fast_step_mv fast_delta_db
 
-* INT ADMITTANCE IN BOTH HALF STATES
+* CAPACITANCE ON INT IN BOTH HALF STATES
+* Read 5 ns before the charge and 1.1 us after it, once the OUT_INT stage has followed.
 alterparam still=1
 foreach mode 0 1
   alterparam fast=$mode
   reset
-  ac lin 1 100k 100k
+  tran 1n 1.3u
   if $sim_status ne 0
-    echo "Error: admittance run of mode $mode did not run"
+    echo "Error: charge run of mode $mode did not run"
     quit 1
   end
-  let int_pf = imag(1 / v(int)) / (2 * pi * 1e5) * 1e12
-  let units_pf = imag(-i(vunits)) / (2 * pi * 1e5) * 1e12
+  let across = v(int) - v(vrst)
+  meas tran int_before find across at=95n
+  meas tran int_after find across at=1.25u
+  meas tran units_before find v(units) at=95n
+  meas tran units_after find v(units) at=1.25u
+  let int_pf = 75e-3 / (int_after - int_before)
+  let units_pf = 75e-3 / (units_after - units_before)
   set int_pf_$mode = "$&int_pf"
   set units_pf = "$&units_pf"
 end
