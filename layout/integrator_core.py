@@ -194,8 +194,8 @@ def hold_row(cell):
 def channel(cell, k):
     cx = k * HOLD_PITCH
     nx, px = cx + 9.0, cx + 17.0
-    n_strips, n_width = mos(cell, nx, SWITCH_Y, 2.0, 2, False, f"SMP_ON{k}", "odd up")
-    p_strips, p_width = mos(cell, px, SWITCH_Y, 3.0, 2, True, f"SMP_ON_N{k}", "odd up")
+    n_strips, _ = mos(cell, nx, SWITCH_Y, 2.0, 2, False, f"SMP_ON{k}", "odd up")
+    p_strips, _ = mos(cell, px, SWITCH_Y, 3.0, 2, True, f"SMP_ON_N{k}", "odd up")
 
     # bodies
     tx, ty = tap(cell, cx + 6.5, SWITCH_Y + 0.6, True)
