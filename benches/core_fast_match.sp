@@ -134,7 +134,6 @@ xunit2 units 0 cap_cmim w=49.95u l=49.95u
 .control
 * Refuse an operating point that only the transient fallback found.
 optran 1 1 1 0 1u 0
-set failed = 0
 
 * HELD STEPS
 * Four windows at current_a, then four at current_b; each level is read just before the next
@@ -186,11 +185,13 @@ foreach mode 0 1
   set int_pf_$mode = "$&int_pf"
   set units_pf = "$&units_pf"
 end
-let record_pf = $int_pf_0
-let fast_pf = $int_pf_1
-let units_pf = $units_pf
-let fixed_ff = (fast_pf - units_pf) * 1e3
-let cib_side_ff = (record_pf - fast_pf - units_pf) * 1e3
-print record_pf fast_pf units_pf fixed_ff cib_side_ff
+* int_fixed_ff is what does not halve in fast mode, and cib_extra_ff what CIB's side adds in record
+* mode beyond one pair of units.
+let int_record_pf = $int_pf_0
+let int_fast_pf = $int_pf_1
+let cia_units_pf = $units_pf
+let int_fixed_ff = (int_fast_pf - cia_units_pf) * 1e3
+let cib_extra_ff = (int_record_pf - int_fast_pf - cia_units_pf) * 1e3
+print int_record_pf int_fast_pf cia_units_pf int_fixed_ff cib_extra_ff
 .endc
 .end
