@@ -87,13 +87,14 @@ xcore int vrst ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 rst_on rst_on_n vdd 0 0 vdd
 
 * PHASES
 * Record slot of 20 half periods: INT open and DMP closed for the first four, RST closed in the third
-* and fourth, then pixel k integrates.
+* and fourth, then pixel k integrates. The run starts as the column's reset state does, with X on VDMP
+* and Ci shorted, so the operating point has a DC path on X and INT.
 vint int_on 0 pulse(0 {vdd} 630n 2n 2n 2491n 3125n)
 vint_n int_on_n 0 pulse({vdd} 0 630n 2n 2n 2491n 3125n)
-vdmp dmp_on 0 pulse(0 {vdd} 5n 2n 2n 616n 3125n)
-vdmp_n dmp_on_n 0 pulse({vdd} 0 5n 2n 2n 616n 3125n)
-vrst rst_on 0 pulse(0 {vdd} 312.5n 2n 2n 303n 3125n)
-vrst_n rst_on_n 0 pulse({vdd} 0 312.5n 2n 2n 303n 3125n)
+vdmp dmp_on 0 pulse({vdd} 0 625n 2n 2n 2501n 3125n)
+vdmp_n dmp_on_n 0 pulse(0 {vdd} 625n 2n 2n 2501n 3125n)
+vrst rst_on 0 pwl(0 {vdd} 620n {vdd} 622n 0 3125n 0 3437.5n 0 3439.5n {vdd} 3745n {vdd} 3747n 0 6250n 0) r=3125n
+vrst_n rst_on_n 0 pwl(0 0 620n 0 622n {vdd} 3125n {vdd} 3437.5n {vdd} 3439.5n 0 3745n 0 3747n {vdd} 6250n {vdd}) r=3125n
 
 * The sink gate sits behind gigaohms; a first guess near VSNK avoids the transient fallback at ss_cold.
 .nodeset v(xcascode.sg)=0.85
