@@ -6,8 +6,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def rows():
-    return tomllib.loads((ROOT / "signoff/column.limits.toml").read_text())["spec"]
+def rows(config="signoff/column.toml"):
+    """The rows of a configuration: its locked limits file first, then its own [[spec]] entries."""
+    own = tomllib.loads((ROOT / config).read_text())
+    locked = tomllib.loads((ROOT / own["include"]).read_text()) if "include" in own else {}
+    return locked.get("spec", []) + own.get("spec", [])
 
 
 def worst(row, values):
@@ -31,13 +34,13 @@ def limit(row):
     return " and ".join(parts) + f" {row['unit']}"
 
 
-def table(values_path, run):
+def table(values_path, run, config="signoff/column.toml", schematic="schematic"):
     found = {}
     with open(values_path, newline="") as handle:
         for entry in csv.DictReader(handle):
             found.setdefault(entry["row"], []).append((entry["where"], float(entry["value"]), entry["netlist"]))
     lines = ["| row | limit | worst | corner | source | run |", "|---|---|---|---|---|---|"]
-    for row in rows():
+    for row in rows(config):
         pick = worst(row, found.get(row["name"], []))
         if pick is None:
             lines.append(f"| {row['name']} | {limit(row)} | not run | | | see signoff/pending |")
@@ -45,8 +48,10 @@ def table(values_path, run):
         where, value, netlist = pick
         if len(found[row["name"]]) > 1 and all(item[1] == value for item in found[row["name"]]):
             where = f"all {len(found[row['name']])} runs"
+        netlist = schematic if netlist == "schematic" else netlist
         source = {"noise": f"{netlist} .noise folded by the model", "model": "model"}.get(row["figure"].split(".")[0], netlist)
-        lines.append(f"| {row['name']} | {limit(row)} | {value:.4g} | {where} | {source} | {run} |")
+        stretch = " (stretch)" if row.get("stretch") else ""
+        lines.append(f"| {row['name']}{stretch} | {limit(row)} | {value:.4g} | {where} | {source} | {run} |")
     return "\n".join(lines)
 
 
@@ -54,8 +59,10 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("values", help="spec/values.csv of a sign-off run")
     parser.add_argument("--run", required=True, help="words that name the run")
+    parser.add_argument("--config", default="signoff/column.toml")
+    parser.add_argument("--schematic", default="schematic", help="words for a run that signoff calls schematic")
     args = parser.parse_args()
-    print(table(args.values, args.run))
+    print(table(args.values, args.run, args.config, args.schematic))
 
 
 if __name__ == "__main__":
