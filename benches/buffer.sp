@@ -20,7 +20,7 @@ rref_bare vdd iref_bare 100meg
 * VRST FOLLOWER, LOADED
 * Each loop is broken between its force and sense nodes by a series voltage and a shunt current
 * injection, both zero at DC.
-xbias iref vb vpr vc2 vcg vsnk vsf out_vrst sense_vrst vdmp vbp vddp vdd 0 bias_gen
+xbias iref vdd vb vpr vc2 vcg vsnk vsf out_vrst sense_vrst vdmp vbp vddp vdd 0 bias_gen
 vinj_vrst sense_vrst out_vrst dc 0 ac 0
 iinj_vrst 0 sense_vrst dc 0 ac 0
 
@@ -34,7 +34,7 @@ cint int 0 1u
 
 * VRST FOLLOWER, BARE
 * Ci shorted by reset or floating with INT leaves the follower with its decoupling alone.
-xbias_bare iref_bare vb_bare vpr_bare vc2_bare vcg_bare vsnk_bare vsf_bare out_bare sense_bare vdmp_bare vbp_bare vddp vdd 0 bias_gen
+xbias_bare iref_bare vdd vb_bare vpr_bare vc2_bare vcg_bare vsnk_bare vsf_bare out_bare sense_bare vdmp_bare vbp_bare vddp vdd 0 bias_gen
 vinj_bare sense_bare out_bare dc 0 ac 0
 iinj_bare 0 sense_bare dc 0 ac 0
 

@@ -60,7 +60,7 @@ xvpr_line vpr 0 cparasitic c=2p
 * X steered onto VDMP, INT held on VRST as in reset
 vsense wire wire_cascode 0
 xcascode wire_cascode vrst vdmp vcg vsnk vsf 0 vdd vdd 0 vdd 0 wire_cascode
-xbias iref vb vpr vc2 vcg vsnk vsf vrst vrst vdmp vbp vddp vdd 0 bias_gen
+xbias iref vdd vb vpr vc2 vcg vsnk vsf vrst vrst vdmp vbp vddp vdd 0 bias_gen
 
 .save v(elec) v(xpix.g) v(vb) v(xcascode.sg) v(vsnk) vsense#branch vsig#branch
 

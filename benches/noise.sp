@@ -28,7 +28,7 @@ xwire2 wp w Rparasitic r=2k
 xwire3 w 0 cparasitic c=2p
 
 * BASE
-xbias iref vb vpr vc2 vcg vsnk vsf vrst vrst vdmp vbp vddp vdd 0 bias_gen
+xbias iref vdd vb vpr vc2 vcg vsnk vsf vrst vrst vdmp vbp vddp vdd 0 bias_gen
 xcas w int vdmp vcg vsnk vsf vdd 0 0 vdd vdd 0 wire_cascode
 xcore int vrst ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 0 vdd vdd 0 0 vdd
 + 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 integrator_core

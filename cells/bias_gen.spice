@@ -1,4 +1,4 @@
-.subckt bias_gen IREF VB VPR VC2 VCG VSNK VSF VRST VRST_S VDMP VBP VDDP VDD VSS
+.subckt bias_gen IREF RST_N VB VPR VC2 VCG VSNK VSF VRST VRST_S VDMP VBP VDDP VDD VSS
 
 * REFERENCE MIRROR
 xn0 IREF IREF VSS VSS sg13_hv_nmos w=7.2u l=8u ng=2 ; gm/ID 8 at L 8u: 0.278 uA/um (tt), 2 uA
@@ -25,12 +25,42 @@ xn5 YS VSNK VSS VSS sg13_hv_nmos w=3.6u l=8u ng=1
 * PSEUDO-RESISTOR BIASES, VPR AND VSF
 * Each replica has a thousand pseudo-resistor fingers at 0.1 nA, so a finger in a pixel or in the
 * sink filter carries 0.1 pA and shows about Ut / 0.1 pA.
+* The replicas hang from their own copies of VB and VSNK. Recharging the lines after reset then
+* draws nothing from the pixel and sink biases, which the gates would keep at release.
 xp12 NA VBP VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1 ; about 50 nA
 xn10 NA NA VSS VSS sg13_hv_nmos w=132u l=8u ng=440
-xn11 VPR NA VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
-xp13 VPR VPR VB VB sg13_hv_pmos w=150u l=4u ng=1000
+xn11 PRR NA VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+xp13 PRR PRR VBR VBR sg13_hv_pmos w=150u l=4u ng=1000
 xn12 VSF NA VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
-xp14 VSF VSF VSNK VSNK sg13_hv_pmos w=150u l=4u ng=1000
+xp14 VSF VSF SFL SFL sg13_hv_pmos w=150u l=4u ng=1000
+
+* VB COPY
+xn13 VBR IREF VSS VSS sg13_hv_nmos w=3.6u l=8u ng=1
+xp15 P15 VBR VDDP VDDP sg13_hv_pmos w=9.125u l=1.1u ng=1
+xp16 VBR VC2 P15 VDDP sg13_hv_pmos w=6.5u l=0.45u ng=1
+
+* VSNK COPY
+xp17 P17 VB VDDP VDDP sg13_hv_pmos w=9.125u l=1.1u ng=1
+xp18 VSNKR VC2 P17 VDDP sg13_hv_pmos w=6.5u l=0.45u ng=1
+xn14 VSNKR VSNKR YR YR sg13_lv_nmos w=4u l=1u ng=1
+xn15 YR VSNKR VSS VSS sg13_hv_nmos w=3.6u l=8u ng=1
+
+* LINE RESET
+* While RST_N is low both lines sit at VSS and every pseudo-resistor finger conducts. The VPR
+* replica waits behind an open switch, whose well sits on the replica side because that side can
+* rise above VDD at ff.
+xp19 RST RST_N VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+xn16 RST RST_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xp20 VPR RST PRR PRR sg13_lv_pmos w=1u l=0.13u ng=1
+xn17 VPR RST VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 ; hv and long, so its leakage stays far under the replica's 0.1 nA
+xn18 VSF RST VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
+
+* VSF RELEASE
+* The fifty sink filter fingers hold about 15 fC of channel charge in reset, 1.5 mV on the filter
+* node if they turn off at once. The limiter passes about 0.1 uA, so VSF rises near 30 mV/us and
+* the channel drains into VSNK while it still conducts. It drops under 1 mV at the replica's 0.1 nA.
+xp22 SFL VSS VSNKR VSNKR sg13_lv_pmos w=0.15u l=15u ng=1 ; beta near 1 uA/V2 at VSG 0.86 V (tt)
+xcvsf VSF VSS cap_cmim w=36.5u l=36.5u ; 2 pF
 
 * BUFFER BIAS, VBP
 xp6 VBP VBP VDD VDD sg13_lv_pmos w=4u l=4u ng=1 ; gm/ID 8 at L 4u: 0.55 uA/um (tt), 2 uA

@@ -85,7 +85,7 @@ xsb8r selb8 selb_far8 Rparasitic r=2k
 xsb8b selb_far8 VSS cparasitic c=2p
 
 * BASE
-xbias IREF vb vpr vc2 vcg vsnk vsf vrst vrst vdmp vbp VDDP VDD VSS bias_gen
+xbias IREF RST_N vb vpr vc2 vcg vsnk vsf vrst vrst vdmp vbp VDDP VDD VSS bias_gen
 xcascode wire int vdmp vcg vsnk vsf int_on int_on_n dmp_on dmp_on_n VDD VSS wire_cascode
 xcore int vrst ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 rst_on rst_on_n half_on half_on_n park_on park_on_n
 + smp_on1 smp_on2 smp_on3 smp_on4 smp_on5 smp_on6 smp_on7 smp_on8
