@@ -6,6 +6,7 @@
 
 .include ../cells/hold_buffer.spice
 .include ../cells/bias_gen.spice
+.include ../cells/out_int_buffer.spice
 
 .param vdd=1.2 vddp=1.8
 
@@ -71,6 +72,35 @@ rl_mid out_mid 0 10meg
 rl_high out_high 0 10meg
 rl_low out_low 0 10meg
 
+* OUT_INT STAGE
+* INT on half of Ci, as in fast mode, at the three levels of the hold buffers
+rint_mid level_mid int_mid 100k
+rint_high level_high int_high 100k
+rint_low level_low int_low 100k
+xcint_mid1 int_mid 0 cap_cmim w=49.95u l=49.95u
+xcint_mid2 int_mid 0 cap_cmim w=49.95u l=49.95u
+xcint_high1 int_high 0 cap_cmim w=49.95u l=49.95u
+xcint_high2 int_high 0 cap_cmim w=49.95u l=49.95u
+xcint_low1 int_low 0 cap_cmim w=49.95u l=49.95u
+xcint_low2 int_low 0 cap_cmim w=49.95u l=49.95u
+xout_int_mid int_mid out_int_mid sense_int_mid vbp vdd 0 out_int_buffer
+xout_int_high int_high out_int_high sense_int_high vbp vdd 0 out_int_buffer
+xout_int_low int_low out_int_low sense_int_low vbp vdd 0 out_int_buffer
+vinj_int_mid sense_int_mid out_int_mid dc 0 ac 0
+vinj_int_high sense_int_high out_int_high dc 0 ac 0
+vinj_int_low sense_int_low out_int_low dc 0 ac 0
+iinj_int_mid 0 sense_int_mid dc 0 ac 0
+iinj_int_high 0 sense_int_high dc 0 ac 0
+iinj_int_low 0 sense_int_low dc 0 ac 0
+cl_int_mid out_int_mid 0 2p
+cl_int_high out_int_high 0 2p
+cl_int_low out_int_low 0 2p
+rl_int_mid out_int_mid 0 10meg
+rl_int_high out_int_high 0 10meg
+rl_int_low out_int_low 0 10meg
+.save v(out_int_mid) v(sense_int_mid) i(vinj_int_mid) v(out_int_high) v(sense_int_high) i(vinj_int_high)
+.save v(out_int_low) v(sense_int_low) i(vinj_int_low)
+
 .save v(out_vrst) v(sense_vrst) i(vinj_vrst) v(out_bare) v(sense_bare) i(vinj_bare)
 .save v(out_mid) v(sense_mid) i(vinj_mid) v(out_high) v(sense_high) i(vinj_high)
 .save v(out_low) v(sense_low) i(vinj_low)
@@ -81,7 +111,7 @@ optran 1 1 1 0 1u 0
 set worst = 1000
 set failed = 0
 
-foreach loop mid high low vrst bare
+foreach loop mid high low vrst bare int_mid int_high int_low
 
   * VOLTAGE INJECTION
   alter vinj_$loop acmag=1

@@ -120,8 +120,8 @@ end
 meas tran release when v(rst_n)=0.6 rise=1
 
 * GATES AFTER RELEASE
-* Each gate against its bias 2 us after release and again at the end, when VSF has risen far enough
-* that the sink filter holds the channel charge it took at turn-off.
+* Each gate against its bias 2 us after release and again just before the step, when VSF has risen
+* far enough that the sink filter holds the channel charge it took at turn-off. gate9 is the sink gate.
 let gate1 = v(xcol.xpix1.g) - v(xcol.vb)
 let gate2 = v(xcol.xpix2.g) - v(xcol.vb)
 let gate3 = v(xcol.xpix3.g) - v(xcol.vb)
@@ -132,7 +132,7 @@ let gate7 = v(xcol.xpix7.g) - v(xcol.vb)
 let gate8 = v(xcol.xpix8.g) - v(xcol.vb)
 let gate9 = v(xcol.xcascode.sg) - v(xcol.vsnk)
 let t_early = release + 2u
-let t_late = release + 51u
+let t_late = release + 25.5u
 let gate_error_mv = 0
 foreach k 1 2 3 4 5 6 7 8 9
   meas tran early$k find gate$k at=$&t_early

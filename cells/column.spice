@@ -100,7 +100,9 @@ xbuf5 ch5 OUT5 OUT5 vbp VDD VSS hold_buffer
 xbuf6 ch6 OUT6 OUT6 vbp VDD VSS hold_buffer
 xbuf7 ch7 OUT7 OUT7 vbp VDD VSS hold_buffer
 xbuf8 ch8 OUT8 OUT8 vbp VDD VSS hold_buffer
-xbuf_int int OUT_INT OUT_INT vbp VDD VSS hold_buffer
+
+* OUT_INT STAGE
+xout_int int OUT_INT OUT_INT vbp VDD VSS out_int_buffer
 
 * DRIVERS
 xselect s0 s1 s2 sela1 sela2 sela3 sela4 sela5 sela6 sela7 sela8

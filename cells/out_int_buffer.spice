@@ -1,0 +1,18 @@
+.subckt out_int_buffer IN OUT SENSE VBP VDD VSS
+
+* FOLLOWER
+* INT still rides the VRST tail when STROBE falls, so both loop time constants, CD/gm(XM3) and
+* 2 pF/gm(XM1), must stay well under that tail. The input device stays the size of a first-column
+* channel buffer's, because its gate charge sits on INT in both modes.
+XM1 D IN SENSE SENSE sg13_lv_nmos w=4u l=0.5u ng=1 ; gm/ID 17 at L 0.5u: 2 uA/um (tt), 136 uS at 8 uA
+XM2 D VBP VDD VDD sg13_lv_pmos w=16u l=4u ng=4 ; four units of the VBP diode, 8 uA
+
+* SHUNT
+XM3 OUT D VSS VSS sg13_hv_nmos w=5.4u l=1u ng=1 ; gm/ID 10 at L 1u: 1.48 uA/um and VGS 0.78 V (tt), 80 uS
+
+* COMPENSATION
+* CD/gm(XM3) of 19 ns against 2 pF/gm(XM1) of 15 ns, near 60 deg into the pin load. A smaller
+* CD rings and leaves more error at the strobe.
+XC1 D VSS cap_cmim w=31.57u l=31.57u ; 1.5 pF
+
+.ends out_int_buffer
