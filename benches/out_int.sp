@@ -153,10 +153,16 @@ foreach mode 0 1
   end
   let int_at = vector(9)
   let out_at = vector(9)
+  let last_fall = 0
   let k = 0
   while k lt 9
     let edge_number = k + 1
     meas tran strobe_fall when v(strobe)=0.6 fall=$&edge_number
+    if strobe_fall le last_fall
+      echo "Error: STROBE fall $&edge_number not found"
+      quit 1
+    end
+    let last_fall = strobe_fall
     meas tran int_now find v(int) at=$&strobe_fall
     meas tran out_now find v(out_int) at=$&strobe_fall
     let int_at[k] = int_now
@@ -191,6 +197,10 @@ foreach mode 0 1
   let k = 0
   while k lt 9
     let level = {$transient}.int_at[k]
+    if (level lt 0.2) | (level gt 0.95)
+      echo "Error: INT at a strobe lies outside the settled sweep"
+      quit 1
+    end
     meas dc settled find v(out_int) at=$&level
     let error_mv = ({$transient}.out_at[k] - settled) * 1e3
     print level error_mv
