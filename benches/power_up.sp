@@ -150,15 +150,16 @@ end
 print gate_error_mv
 
 * FRAME EDGES
+* The step at t1 assumes that frame 1 starts 0.63 us after release.
 meas tran f1 when v(frame)=0.6 rise=1
 meas tran f2 when v(frame)=0.6 rise=2
 meas tran f3 when v(frame)=0.6 rise=3
 let record_frame_us = (f3 - f2) * 1e6
 let first_frame_us = (f1 - release) * 1e6
 print first_frame_us record_frame_us
-let mode_ok = (record_frame_us gt 24.9) & (record_frame_us lt 25.1) & (first_frame_us gt 0) & (first_frame_us lt 1.5)
+let mode_ok = (record_frame_us gt 24.9) & (record_frame_us lt 25.1) & (first_frame_us gt 0.6) & (first_frame_us lt 0.66)
 if mode_ok lt 0.5
-  echo "Error: the sequencer did not start its 25 us record frames at release"
+  echo "Error: the sequencer did not start its 25 us record frames 0.63 us after release"
 end
 
 * CHANNELS
