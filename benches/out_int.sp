@@ -63,12 +63,13 @@ vd_smpn8 d_smpn8 0 pwl(0 0 {s0+samp} 0 {s0+samp+e} {vdd} {s0+8*ds} {vdd} {s0+8*d
 
 * SIGNAL
 * One pixel stays on the wire and feeds X through its own cascode and the shank wire. Its input
-* takes a new level of up to 8 mV at the start of every slot, which puts INT up to about 80 mV from
-* VRST, and every sample phase shares charge with a hold capacitor left at VRST by the reset.
-vsig sig 0 pwl(0 0 {s0+e} 0m {s0+e+tstep} 8m {s0+1*ds+e} 8m {s0+1*ds+e+tstep} -8m {s0+2*ds+e} -8m
-+ {s0+2*ds+e+tstep} 5m {s0+3*ds+e} 5m {s0+3*ds+e+tstep} -6m {s0+4*ds+e} -6m {s0+4*ds+e+tstep} 8m
-+ {s0+5*ds+e} 8m {s0+5*ds+e+tstep} -3m {s0+6*ds+e} -3m {s0+6*ds+e+tstep} 2m {s0+7*ds+e} 2m
-+ {s0+7*ds+e+tstep} -8m {s0+8*ds+e} -8m {s0+8*ds+e+tstep} 0m)
+* takes a new level of up to 10 mV at the start of every slot, which puts INT up to about 100 mV
+* from VRST (full scale and the pixel-to-sink offset), and every sample phase shares charge with a
+* hold capacitor left at VRST by the reset.
+vsig sig 0 pwl(0 0 {s0+e} 0m {s0+e+tstep} 10m {s0+1*ds+e} 10m {s0+1*ds+e+tstep} -10m
++ {s0+2*ds+e} -10m {s0+2*ds+e+tstep} 6m {s0+3*ds+e} 6m {s0+3*ds+e+tstep} -8m {s0+4*ds+e} -8m
++ {s0+4*ds+e+tstep} 10m {s0+5*ds+e} 10m {s0+5*ds+e+tstep} -4m {s0+6*ds+e} -4m {s0+6*ds+e+tstep} 2m
++ {s0+7*ds+e} 2m {s0+7*ds+e+tstep} -10m {s0+8*ds+e} -10m {s0+8*ds+e+tstep} 0m)
 rsig sig elec 10k
 xrail vddp vddp_pixel Rparasitic r=4.9
 xpix elec wire_far vb vpr vc2 vdd 0 vddp_pixel vdump pixel

@@ -2,16 +2,16 @@
 
 * FOLLOWER
 * INT still rides the VRST tail when STROBE falls, so both loop time constants, CD/gm(XM3) and
-* 2 pF/gm(XM1), must stay well under that tail. The input device stays the size of a first-column
-* channel buffer's, because its gate charge sits on INT in both modes.
-XM1 D IN SENSE SENSE sg13_lv_nmos w=4u l=0.5u ng=1 ; gm/ID 17 at L 0.5u: 2 uA/um (tt), 136 uS at 8 uA
-XM2 D VBP VDD VDD sg13_lv_pmos w=16u l=4u ng=4 ; four units of the VBP diode, 8 uA
+* 2 pF/gm(XM1), must stay well under that tail. The input device stays near a first-column channel
+* buffer's size, because its gate charge sits on INT in both modes.
+XM1 D IN SENSE SENSE sg13_lv_nmos w=6u l=0.5u ng=1 ; gm/ID 17 at L 0.5u: 2 uA/um (tt), 200 uS at 12 uA
+XM2 D VBP VDD VDD sg13_lv_pmos w=24u l=4u ng=6 ; six units of the VBP diode, 12 uA
 
 * SHUNT
-XM3 OUT D VSS VSS sg13_hv_nmos w=5.4u l=1u ng=1 ; gm/ID 10 at L 1u: 1.48 uA/um and VGS 0.78 V (tt), 80 uS
+XM3 OUT D VSS VSS sg13_hv_nmos w=8u l=1u ng=1 ; gm/ID 10 at L 1u: 1.48 uA/um and VGS 0.78 V (tt), 120 uS
 
 * COMPENSATION
-* CD/gm(XM3) of 19 ns against 2 pF/gm(XM1) of 15 ns, near 60 deg into the pin load. A smaller
+* CD/gm(XM3) of 12 ns against 2 pF/gm(XM1) of 10 ns, near 60 deg into the pin load. A smaller
 * CD rings and leaves more error at the strobe.
 XC1 D VSS cap_cmim w=31.57u l=31.57u ; 1.5 pF
 
