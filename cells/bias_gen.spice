@@ -57,9 +57,9 @@ xn18 VSF RST VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
 
 * VSF RELEASE
 * The fifty sink filter fingers hold about 15 fC of channel charge in reset, 1.5 mV on the filter
-* node if they turn off at once. The limiter passes about 0.1 uA, so VSF rises near 30 mV/us and
-* the channel drains into VSNK while it still conducts. It drops under 1 mV at the replica's 0.1 nA.
-xp22 SFL VSS VSNKR VSNKR sg13_lv_pmos w=0.15u l=15u ng=1 ; beta near 1 uA/V2 at VSG 0.86 V (tt)
+* node if they turn off at once. The limiter holds the first rise of VSF near 40 mV/us, so the
+* channel drains into VSNK while it still conducts, and it drops under 1 mV at the replica's 0.1 nA.
+xp22 SFL VSS VSNKR VSNKR sg13_lv_pmos w=0.15u l=15u ng=1 ; about 0.1 uA at VSG 0.86 V
 xcvsf VSF VSS cap_cmim w=36.5u l=36.5u ; 2 pF
 
 * BUFFER BIAS, VBP
