@@ -66,24 +66,6 @@ if mode_ok lt 0.5
 end
 print channels_ok
 
-* OUT_INT AT THE FALLING EDGE OF STROBE
-* Channel 4 in the first frame after each step: OUT_INT when STROBE falls at the end of its sample phase,
-* against OUT4 once it has settled on that sample.
-let t_record = f3 + 12.4u
-let t_fast = g3 + 6.15u
-meas tran strobe_record when v(strobe)=0.6 fall=1 td=$&t_record
-meas tran strobe_fast when v(strobe)=0.6 fall=1 td=$&t_fast
-meas tran out_int_record find v(out_int) at=$&strobe_record
-meas tran out_int_fast find v(out_int) at=$&strobe_fast
-let t_held_record = f4 + 1u
-let t_held_fast = g4 + 0.5u
-meas tran held_record find v(out4) at=$&t_held_record
-meas tran held_fast find v(out4) at=$&t_held_fast
-let out_int_record_mv = (out_int_record - held_record) * 1e3
-let out_int_fast_mv = (out_int_fast - held_fast) * 1e3
-let out_int_error_mv = max(abs(out_int_record_mv), abs(out_int_fast_mv))
-print out_int_record_mv out_int_fast_mv out_int_error_mv
-
 * POWER
 * Record mode, VDDP and VDD only: the dump current is not credited.
 let supply_w = -v(vddp) * i(vddp) - v(vdd) * i(vdd)

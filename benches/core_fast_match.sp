@@ -23,7 +23,7 @@ vdd vdd 0 {vdd}
 vddp vddp 0 {vddp}
 iref vdd iref 2u
 rref vdd iref 100meg
-xbias iref vb vpr vc2 vcg vsnk vsf vrst vrst vdmp vbp vddp vdd 0 bias_gen
+xbias iref vdd vb vpr vc2 vcg vsnk vsf vrst vrst vdmp vbp vddp vdd 0 bias_gen
 
 * SOURCE AT X
 * The selected pixel's net current behind the cascode's output impedance, the X node's 45 fF of
@@ -193,5 +193,6 @@ let cia_units_pf = $units_pf
 let int_fixed_ff = (int_fast_pf - cia_units_pf) * 1e3
 let cib_extra_ff = (int_record_pf - int_fast_pf - cia_units_pf) * 1e3
 print int_record_pf int_fast_pf cia_units_pf int_fixed_ff cib_extra_ff
+shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 .end

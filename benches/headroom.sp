@@ -31,7 +31,7 @@ xwire_base wire 0 cparasitic c=2p
 
 * BASE
 * X steered onto INT, which the source holds inside its window around VRST.
-xbias iref vb vpr vc2 vcg vsnk vsf vrst vrst vdmp vbp vddp vdd 0 bias_gen
+xbias iref vdd vb vpr vc2 vcg vsnk vsf vrst vrst vdmp vbp vddp vdd 0 bias_gen
 xcascode wire int vdmp vcg vsnk vsf vdd 0 0 vdd vdd 0 wire_cascode
 vwindow int vrst dc 0
 
