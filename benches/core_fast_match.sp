@@ -1,5 +1,6 @@
 * core_fast_match: held step of the integrator core in fast mode against record mode
 .include $ROOT/cells/hold_buffer.spice
+.include $ROOT/cells/out_int_buffer.spice
 .include $ROOT/cells/bias_gen.spice
 
 .option method=gear gmin=1e-16
@@ -103,7 +104,7 @@ xbuf5 ch5 out5 out5 vbp vdd 0 hold_buffer
 xbuf6 ch6 out6 out6 vbp vdd 0 hold_buffer
 xbuf7 ch7 out7 out7 vbp vdd 0 hold_buffer
 xbuf8 ch8 out8 out8 vbp vdd 0 hold_buffer
-xbuf_int int out_int out_int vbp vdd 0 hold_buffer
+xbuf_int int out_int out_int vbp vdd 0 out_int_buffer
 cout1 out1 0 2p
 cout2 out2 0 2p
 cout3 out3 0 2p
