@@ -130,13 +130,15 @@ Figures in this section are from `signoff sim` runs of the schematic on 2026-12-
   through the transient fallback, with the sink gate 76 mV off VSNK (2 uA of false pixel-to-sink offset).
   The bench now refuses the fallback, starts the sink gate near VSNK, solves the window centre first and
   each end from it, and stops when G or SG sits over 1 mV off its bias.
-- **The far-channel coupling seen with sine inputs did not come back with trtol at its default.** A
-  32-frame column record at tt with channel 1 alone at 1.25 kHz and full scale, run outside CI with
-  `set xtrtol=7`, put channel 1 into channels 2 to 7 at -68.7 to -69.6 dB and into channel 8 at -77.5 dB,
-  flat across the slots, with 0.06 uV of the tone on the sink gate SG (against -58 to -69 dB rising with the
-  slot and 4.1 uV on SG in the earlier record). Flat coupling at about -69 dB is what the shared 4.4 Ohm
-  pixel rail (gm R, -71.6 dB) and the tissue node give together. The far-channel block bench (the sink, its
-  filter, the shared rail, three pixels whose select moves overlap at every slot start, record phases from
-  sources) gives the same -68.5 dB at 1.25 kHz and -68.1 dB at 250 Hz, where SG carries 0.42 uV of the
-  tone, so the filter's held charge is 20 dB under the rail path there. It is the far_channel row.
-
+- **The far-channel coupling seen with sine inputs did not come back.** A 32-frame column record at tt with
+  channel 1 alone at 1.25 kHz and full scale, run outside CI, put channel 1 into channels 2 to 7 at -68.7 to
+  -69.6 dB and into channel 8 at -77.5 dB, flat across the slots, with 0.06 uV of the tone on the sink gate
+  SG (against -58 to -69 dB rising with the slot and 4.1 uV on SG in the earlier record). The same record
+  with trtol forced to 1 gave -68.2 to -69.0 dB, -75.7 dB and 0.05 uV, so the time-step control is not what
+  changed it. Flat coupling at about -69 dB is what the shared 4.4 Ohm pixel rail (gm R, -71.6 dB) and the
+  tissue node give together. The far-channel block bench (the sink, its filter, the shared rail, three
+  pixels whose select moves overlap at every slot start, record phases from sources) gives the same
+  -68.5 dB at 1.25 kHz and -68.1 dB at 250 Hz, where SG carries 0.42 uV of the tone, so the filter's held
+  charge is about 20 dB under the rail path there. It is the far_channel row. Its first version started
+  with both steering switches open and Ci floating, and lost its operating point at ss_cold; it now starts
+  in the column's reset state.
