@@ -83,7 +83,8 @@ xvpr_line vpr 0 cparasitic c=2p
 xbias iref vdd vb vpr vc2 vcg vsnk vsf vrst vrst vdmp vbp vddp vdd 0 bias_gen
 xcascode wire int vdmp vcg vsnk vsf int_on int_on_n dmp_on dmp_on_n vdd 0 wire_cascode
 xcore int vrst ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 rst_on rst_on_n vdd 0 0 vdd
-+ 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 integrator_core
++ smp_on smp_on smp_on smp_on smp_on smp_on smp_on smp_on
++ smp_on_n smp_on_n smp_on_n smp_on_n smp_on_n smp_on_n smp_on_n smp_on_n vdd 0 integrator_core
 
 * PHASES
 * Record slot of 20 half periods: INT open and DMP closed for the first four, RST closed in the third
@@ -93,6 +94,10 @@ vint int_on 0 pulse(0 {vdd} 630n 2n 2n 2491n 3125n)
 vint_n int_on_n 0 pulse({vdd} 0 630n 2n 2n 2491n 3125n)
 vdmp dmp_on 0 pulse({vdd} 0 625n 2n 2n 2501n 3125n)
 vdmp_n dmp_on_n 0 pulse(0 {vdd} 625n 2n 2n 2501n 3125n)
+* The sampling switches close only in the starting reset state, which puts every hold capacitor on
+* VRST at the operating point, and stay open afterwards.
+vsmp smp_on 0 pwl(0 {vdd} 100n {vdd} 102n 0)
+vsmp_n smp_on_n 0 pwl(0 0 100n 0 102n {vdd})
 vrst rst_on 0 pwl(0 {vdd} 620n {vdd} 622n 0 3125n 0 3437.5n 0 3439.5n {vdd} 3745n {vdd} 3747n 0 6250n 0) r=3125n
 vrst_n rst_on_n 0 pwl(0 0 620n 0 622n {vdd} 3125n {vdd} 3437.5n {vdd} 3439.5n 0 3745n 0 3747n {vdd} 6250n {vdd}) r=3125n
 
