@@ -34,22 +34,43 @@ xp14 VSF VSF VSNK VSNK sg13_hv_pmos w=150u l=4u ng=1000
 
 * BUFFER BIAS, VBP
 xp6 VBP VBP VDD VDD sg13_lv_pmos w=4u l=4u ng=1 ; gm/ID 8 at L 4u: 0.55 uA/um (tt), 2 uA
+xcbp VBP VDD cap_cmim w=57.7u l=57.7u ; 5 pF, diode noise above 500 kHz
 
 * VRST LEVEL
-* Buffer input replica on 0.27 V, under a copy of the follower input, so VRST = 0.27 V + VGS.
-* The stack hangs from VDDP because it needs up to 1.03 V at ss_cold.
-xp7 GX VB VDDP VDDP sg13_hv_pmos w=18.25u l=1.1u ng=2 ; half a pixel, 2 uA
-xn6 GX GX N1 N1 sg13_lv_nmos w=2u l=1u ng=1
-xn7 N1 N1 S0 S0 sg13_lv_nmos w=2u l=1u ng=1 ; gm/ID 18 at L 1u: 1.03 uA/um (tt), the buffer input
+* Buffer input replica on a resistor drop, under a copy of the follower input, so VRST = IR + VGS.
+* The stack hangs from VDDP because it needs up to 1.03 V at ss_cold. Its current is a long,
+* low gm/ID mirror of IREF, so no VB noise reaches VRST.
+xn13 VRM IREF VSS VSS sg13_hv_nmos w=3.6u l=8u ng=1 ; 1 uA, as xn1
+xp15 VRM VRM VDDP VDDP sg13_hv_pmos w=6u l=8u ng=1 ; gm/ID near 6 at L 8u: 0.17 uA/um (tt)
+xp16 GR VRM VDDP VDDP sg13_hv_pmos w=12u l=8u ng=2 ; twice xp15, 2 uA
+xn6 GR GR N1 N1 sg13_lv_nmos w=8u l=2u ng=1 ; follower input at a quarter of its width
+xn7 N1 N1 S0 S0 sg13_lv_nmos w=8u l=2u ng=1 ; gm/ID 20 at L 2u: 0.25 uA/um (tt), the buffer input
 xr0a S0 T0 VSS rppd w=0.5u l=43.4u b=1 ; 45 kOhm
 xr0b T0 VSS VSS rppd w=0.5u l=43u b=3 ; 90 kOhm
-xcgx GX VSS cap_cmim w=57.7u l=57.7u ; reference noise above 200 kHz
+
+* GX FILTER
+* 200 kOhm into 40 pF puts the pole near 20 kHz. The follower gate leaks a few pA, which moves GX
+* by well under a millivolt, so no reset is needed.
+xrgx GR GX VSS rhigh w=0.5u l=33.3u b=1 ; 200 kOhm
+xcgx1 GX VSS cap_cmim w=57.7u l=57.7u
+xcgx2 GX VSS cap_cmim w=57.7u l=57.7u
+xcgx3 GX VSS cap_cmim w=57.7u l=57.7u
+xcgx4 GX VSS cap_cmim w=57.7u l=57.7u
+xcgx5 GX VSS cap_cmim w=57.7u l=57.7u
+xcgx6 GX VSS cap_cmim w=57.7u l=57.7u
+xcgx7 GX VSS cap_cmim w=57.7u l=57.7u
+xcgx8 GX VSS cap_cmim w=57.7u l=57.7u
 
 * VRST FOLLOWER
-xp8 D VBP VDD VDD sg13_lv_pmos w=4u l=4u ng=1
-xn8 D GX VRST_S VRST_S sg13_lv_nmos w=2u l=1u ng=1
-xn9 VRST D VSS VSS sg13_hv_nmos w=2u l=1u ng=1 ; gm/ID 11 at L 1u: 1 uA/um (tt), VGS 0.73 V over VRST 0.57 V
-xcdec VRST VSS cap_cmim w=51.6u l=51.6u ; 4 pF
+* The lead network at D lets the loop cross unity above gm(xn8)/C at VRST, so VRST settles
+* within 50 ns into its decoupling and Ci.
+xp8 D VBP VDD VDD sg13_lv_pmos w=16u l=4u ng=4 ; four times xp6, 8 uA
+xn8 D GX VRST_S VRST_S sg13_lv_nmos w=32u l=2u ng=4 ; 0.25 uA/um, as the buffer input
+xn9 VRST D VSS VSS sg13_hv_nmos w=6u l=1u ng=1 ; gm/ID 10 at L 1u: 1.48 uA/um (tt)
+xrz D DZ VSS rhigh w=0.5u l=16.6u b=0 ; 50 kOhm
+xcz DZ VSS cap_cmim w=44.7u l=44.7u ; 3 pF
+xcdec1 VRST VSS cap_cmim w=51.6u l=51.6u ; 4 pF
+xcdec2 VRST VSS cap_cmim w=51.6u l=51.6u
 
 * DUMP NODE
 * PMOS follower, which sinks the overlap charge at once and sources only its 2 uA
@@ -63,5 +84,6 @@ xcdmp VDMP VSS cap_cmim w=36.5u l=36.5u ; 2 pF
 xrt VDD WR VSS rhigh w=0.5u l=33.3u b=3 ; 400 kOhm
 xp11 VCG VCG WR WR sg13_hv_pmos w=9.75u l=0.45u ng=3
 xrb VCG VSS VSS rhigh w=0.5u l=33.2u b=5 ; 600 kOhm
+xcvcg VCG VSS cap_cmim w=57.7u l=57.7u ; 5 pF, divider noise above 200 kHz
 
 .ends bias_gen
