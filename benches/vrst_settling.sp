@@ -102,7 +102,8 @@ set worst = 0
 foreach case up_rec down_rec up_fast down_fast
 
   * KICK AND BAND
-  * The band is 1% of the kick, which is 0.25 of the step between INT and the held value.
+  * The band is 1% of the kick, which is a quarter of the step between INT and the held value, around
+  * VRST at the end of the fast-mode sample phase, which is what the held sample sees.
   let t = time
   let v = v(vrst_$case)
   let n = length(t)
@@ -124,12 +125,13 @@ foreach case up_rec down_rec up_fast down_fast
     let stop = stop+1
   end
   let band = 0.01*abs(kick)
+  let final = v[stop]
 
   * LAST EXCURSION
   let j = k
   let last = k
   while j lt stop
-    if abs(v[j]-before) gt band
+    if abs(v[j]-final) gt band
       let last = j
     end
     let j = j+1
