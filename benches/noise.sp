@@ -44,6 +44,11 @@ xbufq quiet outq outq vbp vdd 0 hold_buffer
 cloadq outq 0 2p
 rloadq outq 0 10meg noisy=0
 
+* SOLVER
+* The sink gate sits behind gigaohms, and Newton's first guess for it decides whether the operating
+* point is found without the transient fallback at ss_cold. A guess near VSNK finds it at every corner.
+.nodeset v(xcas.sg)=0.85
+
 * INTEGRATOR DC PATH
 * Ci has no DC path while it integrates; this noiseless load only sets the operating point.
 rdc int vrst 100k noisy=0

@@ -1,7 +1,7 @@
 .subckt bias_gen IREF VB VPR VC2 VCG VSNK VSF VRST VRST_S VDMP VBP VDDP VDD VSS
 
 * REFERENCE MIRROR
-xn0 IREF IREF VSS VSS sg13_hv_nmos w=7.2u l=8u ng=2 ; gm/ID 8 at L 8u: 0.278 uA/um (tt), 2 uA
+xn0 IREF IREF VSS VSS sg13_hv_nmos w=14.4u l=16u ng=4 ; gm/ID 8 at L 8u: 0.278 uA/um (tt), 2 uA, on four times the area for flicker
 xn1 VB IREF VSS VSS sg13_hv_nmos w=3.6u l=8u ng=1
 xn2 VC2 IREF VSS VSS sg13_hv_nmos w=3.6u l=8u ng=1
 xn3 VBP IREF VSS VSS sg13_hv_nmos w=7.2u l=8u ng=2
@@ -41,11 +41,13 @@ xcbp VBP VDD cap_cmim w=57.7u l=57.7u ; 5 pF, diode noise above 500 kHz
 * The stack hangs from VDDP because it needs up to 1.03 V at ss_cold. Its current is a long,
 * low gm/ID mirror of IREF, so no VB noise reaches VRST.
 xn13 VRM IREF VSS VSS sg13_hv_nmos w=14.4u l=16u ng=2 ; 2 uA, the W/L of xn0 on four times its area
-xp15 VRM VRM VDDP VDDP sg13_hv_pmos w=16u l=16u ng=2 ; gm/ID near 5 at L 16u: 0.12 uA/um (tt)
-xp16 GR VRM VDDP VDDP sg13_hv_pmos w=16u l=16u ng=2 ; 2 uA, a one-to-one copy so no current gain
+xp15 VRM VRM Q15 VDDP sg13_hv_pmos w=16u l=16u ng=2 ; gm/ID near 5 at L 16u: 0.12 uA/um (tt)
+xp16 GR VRM Q16 VDDP sg13_hv_pmos w=16u l=16u ng=2 ; 2 uA, a one-to-one copy so no current gain
+xrq15 VDDP Q15 VSS rppd w=0.5u l=48u b=1 ; 50 kOhm, cuts the mirror's own noise by a third
+xrq16 VDDP Q16 VSS rppd w=0.5u l=48u b=1
 xn6 GR GR N1 N1 sg13_lv_nmos w=8u l=2u ng=1 ; follower input at a fifth of its width
 xn7 N1 N1 S0 S0 sg13_lv_nmos w=8u l=2u ng=1 ; gm/ID 20 at L 2u: 0.25 uA/um (tt), the buffer input
-xr0a S0 T0 VSS rppd w=0.5u l=34.7u b=2 ; 72 kOhm, keeps VRST where a 2u/1u replica put it
+xr0a S0 T0 VSS rppd w=0.5u l=51.3u b=2 ; 79 kOhm, keeps VRST where a 2u/1u replica put it
 xr0b T0 VSS VSS rppd w=0.5u l=43u b=3 ; 90 kOhm
 
 * GX FILTER
@@ -64,7 +66,12 @@ xcgx8 GX VSS cap_cmim w=57.7u l=57.7u
 * VRST FOLLOWER
 * The lead network at D lets the loop cross unity above gm(xn8)/C at VRST, so VRST settles
 * within 50 ns into its decoupling and Ci.
-xp8 D VBP VDD VDD sg13_lv_pmos w=20u l=4u ng=5 ; five times xp6, 10 uA, which also sets the slew after a kick
+* The current source takes VBP through a 20 kHz filter, because the VBP diode and its mirror
+* otherwise reach VRST up to 500 kHz with five times their current noise.
+xrbf VBP VBF VSS rhigh w=0.5u l=33.3u b=7 ; 870 kOhm
+xcbf VBF VDD cap_cmim w=57.7u l=57.7u ; 5 pF
+xcbf2 VBF VDD cap_cmim w=57.7u l=57.7u
+xp8 D VBF VDD VDD sg13_lv_pmos w=20u l=4u ng=5 ; five times xp6, 10 uA, which also sets the slew after a kick
 xn8 D GX VRST_S VRST_S sg13_lv_nmos w=40u l=2u ng=5 ; 0.25 uA/um, as the buffer input
 xn9 VRST D VSS VSS sg13_hv_nmos w=7u l=1u ng=1 ; gm/ID 10 at L 1u: 1.48 uA/um (tt)
 xrz D DZ VSS rhigh w=0.5u l=16.6u b=1 ; 100 kOhm
