@@ -12,12 +12,11 @@
 .param edge=2n h=156.25n
 
 * Timeline. INT is charged 150 mV away from VRST while the hold capacitor keeps VRST, so closing
-* SMP1 moves a quarter of that step onto VRST. The sample phase is 2 h in record mode and 1 h in
+* SMP1 moves about a quarter of that step onto VRST. The sample phase is 2 h in record mode and 1 h in
 * fast mode, and reset follows it 5 ns after SMP1 opens.
 .param tsmp_open=20n trst_open=40n tcharge=100n tcharged=2.1u tkick=2.5u
 .param trec_open={tkick+2*h} tfast_open={tkick+h}
-.param swing=0.15 ci_record=15.3p ci_fast=7.65p
-.param irec={swing*ci_record/(tcharged-tcharge)} ifast={swing*ci_fast/(tcharged-tcharge)}
+.param swing=0.15
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -46,16 +45,34 @@ rsmpn_fast smpn_fast_src smpn_fast 1k
 rrst_fast rst_fast_src rst_fast 1k
 rrstn_fast rstn_fast_src rstn_fast 1k
 
-* SIGNAL CURRENT
-* The cascode output is a current source of about a gigaohm.
-iup_rec 0 int_up_rec pwl(0 0 {tcharge} 0 {tcharge+20n} {irec} {tcharged} {irec} {tcharged+20n} 0)
-idown_rec int_down_rec 0 pwl(0 0 {tcharge} 0 {tcharge+20n} {irec} {tcharged} {irec} {tcharged+20n} 0)
-iup_fast 0 int_up_fast pwl(0 0 {tcharge} 0 {tcharge+20n} {ifast} {tcharged} {ifast} {tcharged+20n} 0)
-idown_fast int_down_fast 0 pwl(0 0 {tcharge} 0 {tcharge+20n} {ifast} {tcharged} {ifast} {tcharged+20n} 0)
-rsrc_up_rec int_up_rec vrst_up_rec 1g
-rsrc_down_rec int_down_rec vrst_down_rec 1g
-rsrc_up_fast int_up_fast vrst_up_fast 1g
-rsrc_down_fast int_down_fast vrst_down_fast 1g
+* INT STEP
+* A source 150 mV above or below VRST charges INT through 20 kOhm and a kit transmission gate,
+* which opens before the kick, so INT starts the sample phase a full swing from the held value
+* at every corner.
+eup_rec src_up_rec_base 0 vrst_up_rec 0 1
+edown_rec src_down_rec_base 0 vrst_down_rec 0 1
+eup_fast src_up_fast_base 0 vrst_up_fast 0 1
+edown_fast src_down_fast_base 0 vrst_down_fast 0 1
+vup_rec src_up_rec src_up_rec_base {swing}
+vdown_rec src_down_rec src_down_rec_base {-swing}
+vup_fast src_up_fast src_up_fast_base {swing}
+vdown_fast src_down_fast src_down_fast_base {-swing}
+rup_rec src_up_rec feed_up_rec 20k
+rdown_rec src_down_rec feed_down_rec 20k
+rup_fast src_up_fast feed_up_fast 20k
+rdown_fast src_down_fast feed_down_fast 20k
+vchg chg_src 0 pwl(0 0 {tcharge} 0 {tcharge+edge} {vdd} {tcharged} {vdd} {tcharged+edge} 0)
+vchgn chgn_src 0 pwl(0 {vdd} {tcharge} {vdd} {tcharge+edge} 0 {tcharged} 0 {tcharged+edge} {vdd})
+rchg chg_src chg 1k
+rchgn chgn_src chgn 1k
+xgn_up_rec feed_up_rec chg int_up_rec 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xgp_up_rec feed_up_rec chgn int_up_rec vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xgn_down_rec feed_down_rec chg int_down_rec 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xgp_down_rec feed_down_rec chgn int_down_rec vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xgn_up_fast feed_up_fast chg int_up_fast 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xgp_up_fast feed_up_fast chgn int_up_fast vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xgn_down_fast feed_down_fast chg int_down_fast 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xgp_down_fast feed_down_fast chgn int_down_fast vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * FOLLOWER, CI AND HOLD CAPACITORS
 * Four copies: INT above and below VRST, in record mode (HALF joined) and fast mode (PARK).
