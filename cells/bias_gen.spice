@@ -45,7 +45,7 @@ xp15 VRM VRM Q15 VDDP sg13_hv_pmos w=16u l=16u ng=2 ; gm/ID near 5 at L 16u: 0.1
 xp16 GR VRM Q16 VDDP sg13_hv_pmos w=16u l=16u ng=2 ; 2 uA, a one-to-one copy so no current gain
 xrq15 VDDP Q15 VSS rppd w=0.5u l=48u b=1 ; 50 kOhm, cuts the mirror's own noise by a third
 xrq16 VDDP Q16 VSS rppd w=0.5u l=48u b=1
-xn6 GR GR N1 N1 sg13_lv_nmos w=8u l=2u ng=1 ; follower input at a fifth of its width
+xn6 GR GR N1 N1 sg13_lv_nmos w=8u l=2u ng=1 ; follower input at a sixth of its width
 xn7 N1 N1 S0 S0 sg13_lv_nmos w=8u l=2u ng=1 ; gm/ID 20 at L 2u: 0.25 uA/um (tt), the buffer input
 xr0a S0 T0 VSS rppd w=0.5u l=51.3u b=2 ; 79 kOhm, keeps VRST where a 2u/1u replica put it
 xr0b T0 VSS VSS rppd w=0.5u l=43u b=3 ; 90 kOhm
@@ -71,10 +71,10 @@ xcgx8 GX VSS cap_cmim w=57.7u l=57.7u
 xrbf VBP VBF VSS rhigh w=0.5u l=33.3u b=7 ; 870 kOhm
 xcbf VBF VDD cap_cmim w=57.7u l=57.7u ; 5 pF
 xcbf2 VBF VDD cap_cmim w=57.7u l=57.7u
-xp8 D VBF VDD VDD sg13_lv_pmos w=20u l=4u ng=5 ; five times xp6, 10 uA, which also sets the slew after a kick
-xn8 D GX VRST_S VRST_S sg13_lv_nmos w=40u l=2u ng=5 ; 0.25 uA/um, as the buffer input
-xn9 VRST D VSS VSS sg13_hv_nmos w=7u l=1u ng=1 ; gm/ID 10 at L 1u: 1.48 uA/um (tt)
-xrz D DZ VSS rhigh w=0.5u l=16.6u b=1 ; 110 kOhm
+xp8 D VBF VDD VDD sg13_lv_pmos w=24u l=4u ng=6 ; six times xp6, 12 uA, which also sets the slew after a kick
+xn8 D GX VRST_S VRST_S sg13_lv_nmos w=48u l=2u ng=6 ; 0.25 uA/um, as the buffer input
+xn9 VRST D VSS VSS sg13_hv_nmos w=8u l=1u ng=1 ; gm/ID 10 at L 1u: 1.48 uA/um (tt)
+xrz D DZ VSS rhigh w=0.5u l=13.5u b=1 ; 90 kOhm
 xcz DZ VSS cap_cmim w=63.2u l=63.2u ; 6 pF
 xcdec1 VRST VSS cap_cmim w=51.6u l=51.6u ; 4 pF
 xcdec2 VRST VSS cap_cmim w=51.6u l=51.6u
