@@ -65,14 +65,14 @@ vchg chg_src 0 pwl(0 0 {tcharge} 0 {tcharge+edge} {vdd} {tcharged} {vdd} {tcharg
 vchgn chgn_src 0 pwl(0 {vdd} {tcharge} {vdd} {tcharge+edge} 0 {tcharged} 0 {tcharged+edge} {vdd})
 rchg chg_src chg 1k
 rchgn chgn_src chgn 1k
-xgn_up_rec feed_up_rec chg int_up_rec 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xgp_up_rec feed_up_rec chgn int_up_rec vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xgn_down_rec feed_down_rec chg int_down_rec 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xgp_down_rec feed_down_rec chgn int_down_rec vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xgn_up_fast feed_up_fast chg int_up_fast 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xgp_up_fast feed_up_fast chgn int_up_fast vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xgn_down_fast feed_down_fast chg int_down_fast 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xgp_down_fast feed_down_fast chgn int_down_fast vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xgn_up_rec feed_up_rec chg int_up_rec 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xgp_up_rec feed_up_rec chgn int_up_rec vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xgn_down_rec feed_down_rec chg int_down_rec 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xgp_down_rec feed_down_rec chgn int_down_rec vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xgn_up_fast feed_up_fast chg int_up_fast 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xgp_up_fast feed_up_fast chgn int_up_fast vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xgn_down_fast feed_down_fast chg int_down_fast 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xgp_down_fast feed_down_fast chgn int_down_fast vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * FOLLOWER, CI AND HOLD CAPACITORS
 * Four copies: INT above and below VRST, in record mode (HALF joined) and fast mode (PARK).
