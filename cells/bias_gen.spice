@@ -47,7 +47,7 @@ xrq15 VDDP Q15 VSS rppd w=0.5u l=48u b=1 ; 50 kOhm, cuts the mirror's own noise 
 xrq16 VDDP Q16 VSS rppd w=0.5u l=48u b=1
 xn6 GR GR N1 N1 sg13_lv_nmos w=8u l=2u ng=1 ; follower input at a sixth of its width
 xn7 N1 N1 S0 S0 sg13_lv_nmos w=8u l=2u ng=1 ; gm/ID 20 at L 2u: 0.25 uA/um (tt), the buffer input
-xr0a S0 T0 VSS rppd w=0.5u l=51.3u b=2 ; 79 kOhm, keeps VRST where a 2u/1u replica put it
+xr0a S0 T0 VSS rppd w=0.5u l=49.6u b=2 ; 76 kOhm, keeps VRST where a 2u/1u replica put it
 xr0b T0 VSS VSS rppd w=0.5u l=43u b=3 ; 90 kOhm
 
 * GX FILTER
