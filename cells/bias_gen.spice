@@ -1,7 +1,7 @@
 .subckt bias_gen IREF VB VPR VC2 VCG VSNK VSF VRST VRST_S VDMP VBP VDDP VDD VSS
 
 * REFERENCE MIRROR
-xn0 IREF IREF VSS VSS sg13_hv_nmos w=14.4u l=16u ng=4 ; gm/ID 8 at L 8u: 0.278 uA/um (tt), 2 uA, on four times the area for flicker
+xn0 IREF IREF VSS VSS sg13_hv_nmos w=14.4u l=16u ng=4 ; gm/ID 8 at L 16u: 0.139 uA/um (tt), 2 uA, long to keep its flicker out of every mirror
 xn1 VB IREF VSS VSS sg13_hv_nmos w=3.6u l=8u ng=1
 xn2 VC2 IREF VSS VSS sg13_hv_nmos w=3.6u l=8u ng=1
 xn3 VBP IREF VSS VSS sg13_hv_nmos w=7.2u l=8u ng=2
@@ -38,9 +38,9 @@ xcbp VBP VDD cap_cmim w=57.7u l=57.7u ; 5 pF, diode noise above 500 kHz
 
 * VRST LEVEL
 * Buffer input replica on a resistor drop, under a copy of the follower input, so VRST = IR + VGS.
-* The stack hangs from VDDP because it needs up to 1.03 V at ss_cold. Its current is a long,
+* The stack hangs from VDDP because it needs about 0.95 V at ss_cold. Its current is a long,
 * low gm/ID mirror of IREF, so no VB noise reaches VRST.
-xn13 VRM IREF VSS VSS sg13_hv_nmos w=14.4u l=16u ng=2 ; 2 uA, the W/L of xn0 on four times its area
+xn13 VRM IREF VSS VSS sg13_hv_nmos w=14.4u l=16u ng=2 ; 2 uA, a copy of xn0
 xp15 VRM VRM Q15 VDDP sg13_hv_pmos w=16u l=16u ng=2 ; gm/ID near 5 at L 16u: 0.12 uA/um (tt)
 xp16 GR VRM Q16 VDDP sg13_hv_pmos w=16u l=16u ng=2 ; 2 uA, a one-to-one copy so no current gain
 xrq15 VDDP Q15 VSS rppd w=0.5u l=48u b=1 ; 50 kOhm, cuts the mirror's own noise by a third
@@ -51,7 +51,7 @@ xr0a S0 T0 VSS rppd w=0.5u l=49.6u b=2 ; 76 kOhm, keeps VRST where a 2u/1u repli
 xr0b T0 VSS VSS rppd w=0.5u l=43u b=3 ; 90 kOhm
 
 * GX FILTER
-* 200 kOhm into 40 pF puts the pole near 20 kHz. The follower gate leaks a few pA, which moves GX
+* About 200 kOhm into 40 pF puts the pole near 20 kHz. The follower gate leaks a few pA, which moves GX
 * by well under a millivolt, so no reset is needed.
 xrgx GR GX VSS rhigh w=0.5u l=33.3u b=1 ; 200 kOhm
 xcgx1 GX VSS cap_cmim w=57.7u l=57.7u
@@ -67,7 +67,7 @@ xcgx8 GX VSS cap_cmim w=57.7u l=57.7u
 * The lead network at D lets the loop cross unity above gm(xn8)/C at VRST, so VRST settles
 * within 50 ns into its decoupling and Ci.
 * The current source takes VBP through a 20 kHz filter, because the VBP diode and its mirror
-* otherwise reach VRST up to 500 kHz with five times their current noise.
+* otherwise reach VRST up to 500 kHz with six times their current noise.
 xrbf VBP VBF VSS rhigh w=0.5u l=33.3u b=7 ; 870 kOhm
 xcbf VBF VDD cap_cmim w=57.7u l=57.7u ; 5 pF
 xcbf2 VBF VDD cap_cmim w=57.7u l=57.7u
@@ -91,6 +91,6 @@ xcdmp VDMP VSS cap_cmim w=36.5u l=36.5u ; 2 pF
 xrt VDD WR VSS rhigh w=0.5u l=33.3u b=3 ; 400 kOhm
 xp11 VCG VCG WR WR sg13_hv_pmos w=9.75u l=0.45u ng=3
 xrb VCG VSS VSS rhigh w=0.5u l=33.2u b=5 ; 600 kOhm
-xcvcg VCG VSS cap_cmim w=57.7u l=57.7u ; 5 pF, divider noise above 200 kHz
+xcvcg VCG VSS cap_cmim w=57.7u l=57.7u ; 5 pF, divider noise above 130 kHz
 
 .ends bias_gen
