@@ -6,6 +6,7 @@
 
 .include ../cells/bias_gen.spice
 .include ../cells/integrator_core.spice
+.include ../cells/hold_buffer.spice
 
 .option method=gear gmin=1e-16
 .param vdd=1.2 vddp=1.8
@@ -80,6 +81,10 @@ iref_up_rec vdd iref_up_rec 2u
 iref_down_rec vdd iref_down_rec 2u
 iref_up_fast vdd iref_up_fast 2u
 iref_down_fast vdd iref_down_fast 2u
+rref_up_rec vdd iref_up_rec 100meg
+rref_down_rec vdd iref_down_rec 100meg
+rref_up_fast vdd iref_up_fast 100meg
+rref_down_fast vdd iref_down_fast 100meg
 xbias_up_rec iref_up_rec vb1 vpr1 vc21 vcg1 vsnk1 vsf1 vrst_up_rec vrst_up_rec vdmp1 vbp1 vddp vdd 0 bias_gen
 xbias_down_rec iref_down_rec vb2 vpr2 vc22 vcg2 vsnk2 vsf2 vrst_down_rec vrst_down_rec vdmp2 vbp2 vddp vdd 0 bias_gen
 xbias_up_fast iref_up_fast vb3 vpr3 vc23 vcg3 vsnk3 vsf3 vrst_up_fast vrst_up_fast vdmp3 vbp3 vddp vdd 0 bias_gen
@@ -93,12 +98,19 @@ xcore_up_fast int_up_fast vrst_up_fast ch_up_fast c2_3 c3_3 c4_3 c5_3 c6_3 c7_3 
 xcore_down_fast int_down_fast vrst_down_fast ch_down_fast c2_4 c3_4 c4_4 c5_4 c6_4 c7_4 c8_4 rst_fast rstn_fast 0 vdd vdd 0
 + smp_fast 0 0 0 0 0 0 0 smpn_fast vdd vdd vdd vdd vdd vdd vdd vdd 0 integrator_core
 
-* HOLD BUFFER GATES
-* The channel buffer loads its hold capacitor with a gate only, so a small cap stands in for it.
-cg_up_rec ch_up_rec 0 20f
-cg_down_rec ch_down_rec 0 20f
-cg_up_fast ch_up_fast 0 20f
-cg_down_fast ch_down_fast 0 20f
+* HOLD BUFFERS AND NEXT STAGE
+xbuf_up_rec ch_up_rec out_up_rec out_up_rec vbp1 vdd 0 hold_buffer
+xbuf_down_rec ch_down_rec out_down_rec out_down_rec vbp2 vdd 0 hold_buffer
+xbuf_up_fast ch_up_fast out_up_fast out_up_fast vbp3 vdd 0 hold_buffer
+xbuf_down_fast ch_down_fast out_down_fast out_down_fast vbp4 vdd 0 hold_buffer
+cl_up_rec out_up_rec 0 2p
+cl_down_rec out_down_rec 0 2p
+cl_up_fast out_up_fast 0 2p
+cl_down_fast out_down_fast 0 2p
+rl_up_rec out_up_rec 0 10meg
+rl_down_rec out_down_rec 0 10meg
+rl_up_fast out_up_fast 0 10meg
+rl_down_fast out_down_fast 0 10meg
 
 .save v(vrst_up_rec) v(vrst_down_rec) v(vrst_up_fast) v(vrst_down_fast)
 .save v(int_up_rec) v(int_down_rec) v(int_up_fast) v(int_down_fast)
@@ -123,7 +135,6 @@ foreach case up_rec down_rec up_fast down_fast
   * VRST at the end of the fast-mode sample phase, which is what the held sample sees.
   let t = time
   let v = v(vrst_$case)
-  let n = length(t)
   let k = 0
   while t[k] lt (tkick-5e-9)
     let k = k+1
