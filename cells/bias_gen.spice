@@ -74,7 +74,7 @@ xcbf2 VBF VDD cap_cmim w=57.7u l=57.7u
 xp8 D VBF VDD VDD sg13_lv_pmos w=24u l=4u ng=6 ; six times xp6, 12 uA, which also sets the slew after a kick
 xn8 D GX VRST_S VRST_S sg13_lv_nmos w=48u l=2u ng=6 ; 0.25 uA/um, as the buffer input
 xn9 VRST D VSS VSS sg13_hv_nmos w=8u l=1u ng=1 ; gm/ID 10 at L 1u: 1.48 uA/um (tt)
-xrz D DZ VSS rhigh w=0.5u l=13.5u b=1 ; 90 kOhm
+xrz D DZ VSS rhigh w=0.5u l=12.2u b=1 ; 82 kOhm
 xcz DZ VSS cap_cmim w=63.2u l=63.2u ; 6 pF
 xcdec1 VRST VSS cap_cmim w=51.6u l=51.6u ; 4 pF
 xcdec2 VRST VSS cap_cmim w=51.6u l=51.6u
