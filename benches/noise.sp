@@ -45,9 +45,11 @@ cloadq outq 0 2p
 rloadq outq 0 10meg noisy=0
 
 * SOLVER
-* The sink gate sits behind gigaohms, and Newton's first guess for it decides whether the operating
-* point is found without the transient fallback at ss_cold. A guess near VSNK finds it at every corner.
+* The pixel and sink gates sit behind gigaohms, and at ss_cold Newton's first direct iteration can
+* throw the operating point into the transient fallback. Gmin stepping from a sink gate near VSNK
+* finds it at every corner.
 .nodeset v(xcas.sg)=0.85
+.option noopiter
 
 * INTEGRATOR DC PATH
 * Ci has no DC path while it integrates; this noiseless load only sets the operating point.
