@@ -32,7 +32,7 @@ xbias iref vdd vb vpr vc2 vcg vsnk vsf vrst vrst vdmp vbp vddp vdd 0 bias_gen
 xcas w int vdmp vcg vsnk vsf vdd 0 0 vdd vdd 0 wire_cascode
 xcore int vrst ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 0 vdd vdd 0 0 vdd
 + 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 integrator_core
-xbufint int outint outint vbp vdd 0 hold_buffer
+xbufint int outint outint vbp vdd 0 out_int_buffer
 cload outint 0 2p
 rload outint 0 10meg noisy=0
 
@@ -43,6 +43,13 @@ cquiet quiet 0 1n
 xbufq quiet outq outq vbp vdd 0 hold_buffer
 cloadq outq 0 2p
 rloadq outq 0 10meg noisy=0
+
+* SOLVER
+* The pixel and sink gates sit behind gigaohms, and at ss_cold Newton's first direct iteration can
+* throw the operating point into the transient fallback. Gmin stepping from a sink gate near VSNK
+* finds it at every corner.
+.nodeset v(xcas.sg)=0.85
+.option noopiter
 
 * INTEGRATOR DC PATH
 * Ci has no DC path while it integrates; this noiseless load only sets the operating point.
