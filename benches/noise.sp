@@ -45,11 +45,22 @@ cloadq outq 0 2p
 rloadq outq 0 10meg noisy=0
 
 * SOLVER
-* The pixel and sink gates sit behind gigaohms, and at ss_cold Newton's first direct iteration can
-* throw the operating point into the transient fallback. Gmin stepping from a sink gate near VSNK
-* finds it at every corner.
+* The pixel and sink gates sit behind gigaohms. With the transient decks' gmin and a sink gate that
+* starts near VSNK, gmin stepping finds the operating point at every corner.
 .nodeset v(xcas.sg)=0.85
-.option noopiter
+.option gmin=1e-16
+
+* HELD CHANNELS
+* The hold nodes float behind open sampling switches and lost the operating point at ss_cold. These
+* noiseless loads give them the reset level; the open switches keep them out of the INT noise.
+rhold1 ch1 vrst 1meg noisy=0
+rhold2 ch2 vrst 1meg noisy=0
+rhold3 ch3 vrst 1meg noisy=0
+rhold4 ch4 vrst 1meg noisy=0
+rhold5 ch5 vrst 1meg noisy=0
+rhold6 ch6 vrst 1meg noisy=0
+rhold7 ch7 vrst 1meg noisy=0
+rhold8 ch8 vrst 1meg noisy=0
 
 * INTEGRATOR DC PATH
 * Ci has no DC path while it integrates; this noiseless load only sets the operating point.
