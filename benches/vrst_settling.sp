@@ -97,6 +97,36 @@ xcore_up_fast int_up_fast vrst_up_fast ch_up_fast c2_3 c3_3 c4_3 c5_3 c6_3 c7_3 
 + smp_fast 0 0 0 0 0 0 0 smpn_fast vdd vdd vdd vdd vdd vdd vdd vdd 0 integrator_core
 xcore_down_fast int_down_fast vrst_down_fast ch_down_fast c2_4 c3_4 c4_4 c5_4 c6_4 c7_4 c8_4 rst_fast rstn_fast 0 vdd vdd 0
 + smp_fast 0 0 0 0 0 0 0 smpn_fast vdd vdd vdd vdd vdd vdd vdd vdd 0 integrator_core
+* Hold capacitors 2 to 8 float behind open switches; these loads give them VRST's DC level, and
+* their 150 us time constant keeps them off VRST during the kick.
+rhold2_1 c2_1 vrst_up_rec 100meg
+rhold3_1 c3_1 vrst_up_rec 100meg
+rhold4_1 c4_1 vrst_up_rec 100meg
+rhold5_1 c5_1 vrst_up_rec 100meg
+rhold6_1 c6_1 vrst_up_rec 100meg
+rhold7_1 c7_1 vrst_up_rec 100meg
+rhold8_1 c8_1 vrst_up_rec 100meg
+rhold2_2 c2_2 vrst_down_rec 100meg
+rhold3_2 c3_2 vrst_down_rec 100meg
+rhold4_2 c4_2 vrst_down_rec 100meg
+rhold5_2 c5_2 vrst_down_rec 100meg
+rhold6_2 c6_2 vrst_down_rec 100meg
+rhold7_2 c7_2 vrst_down_rec 100meg
+rhold8_2 c8_2 vrst_down_rec 100meg
+rhold2_3 c2_3 vrst_up_fast 100meg
+rhold3_3 c3_3 vrst_up_fast 100meg
+rhold4_3 c4_3 vrst_up_fast 100meg
+rhold5_3 c5_3 vrst_up_fast 100meg
+rhold6_3 c6_3 vrst_up_fast 100meg
+rhold7_3 c7_3 vrst_up_fast 100meg
+rhold8_3 c8_3 vrst_up_fast 100meg
+rhold2_4 c2_4 vrst_down_fast 100meg
+rhold3_4 c3_4 vrst_down_fast 100meg
+rhold4_4 c4_4 vrst_down_fast 100meg
+rhold5_4 c5_4 vrst_down_fast 100meg
+rhold6_4 c6_4 vrst_down_fast 100meg
+rhold7_4 c7_4 vrst_down_fast 100meg
+rhold8_4 c8_4 vrst_down_fast 100meg
 
 * HOLD BUFFERS AND NEXT STAGE
 xbuf_up_rec ch_up_rec out_up_rec out_up_rec vbp1 vdd 0 hold_buffer

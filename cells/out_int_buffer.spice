@@ -4,8 +4,8 @@
 * INT still rides the VRST tail when STROBE falls, so both loop time constants, CD/gm(XM3) and
 * 2 pF/gm(XM1), must stay well under that tail. The input device stays near a first-column channel
 * buffer's size, because its gate charge sits on INT in both modes.
-XM1 D IN SENSE SENSE sg13_lv_nmos w=6u l=0.5u ng=1 ; gm/ID 17 at L 0.5u: 2 uA/um (tt), 200 uS at 12 uA
-XM2 D VBP VDD VDD sg13_lv_pmos w=24u l=4u ng=6 ; six units of the VBP diode, 12 uA
+XM1 D IN SENSE SENSE sg13_lv_nmos w=6u l=0.5u ng=1 ; gm/ID 18 at L 0.5u: 1.3 uA/um (tt), 145 uS at 8 uA
+XM2 D VBP VDD VDD sg13_lv_pmos w=16u l=4u ng=4 ; four units of the VBP diode, 8 uA, which the column's power limit leaves
 
 * SHUNT
 XM3 OUT D VSS VSS sg13_hv_nmos w=8u l=1u ng=1 ; gm/ID 10 at L 1u: 1.48 uA/um and VGS 0.78 V (tt), 120 uS
