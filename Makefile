@@ -64,7 +64,7 @@ clean:
 # CROSSINGS
 # Each block's short bench at the crossings of the ranges that the sign-off corners leave out.
 # Written to build/crossings/record.txt; run outside CI.
-CROSSING_BENCHES := hpf buffer noise headroom
+CROSSING_BENCHES := hpf buffer noise headroom vrst_settling out_int
 CROSSING_CORNERS := ss_cold_vdump_high ff_hot_vdd_low tt_passives_wcs tt_passives_bcs
 
 crossings: rtl layout $(PYTHON)

@@ -142,3 +142,32 @@ Figures in this section are from `signoff sim` runs of the schematic on 2026-12-
   charge is about 20 dB under the rail path there. It is the far_channel row. Its first version started
   with both steering switches open and Ci floating, and lost its operating point at ss_cold; it now starts
   in the column's reset state.
+
+## Crossings
+
+`make crossings` runs each block's short bench once at the crossings of the ranges that the sign-off
+corners leave out (sim/crossings.toml): ss at 0 C with VDDP 1.68 V and VDD = VDUMP = 1.26 V, ff at 70 C with
+VDD 1.14 V and VDDP 1.89 V, and typical transistors with the passives at wcs and at bcs. The record below is
+from its run of 2026-12-22 on the schematic with the extracted core. Every run finished, and every figure
+meets the limit of its row.
+
+| bench, figure | ss cold, VDUMP high | ff hot, VDD low | tt, passives wcs | tt, passives bcs |
+|---|---|---|---|---|
+| hpf, corner (Hz) | 0.187 | 0.541 | 0.215 | 0.260 |
+| buffer, worst phase margin (deg) | 62.1 | 58.5 | 62.4 | 59.0 |
+| noise, record / fast (uVrms) | 8.77 / 8.07 | 10.11 / 9.33 | 9.42 / 8.61 | 8.92 / 8.28 |
+| noise, VRST part in record (uVrms) | 3.23 | 3.52 | 3.62 | 2.94 |
+| headroom, W (V) | 1.075 | 0.900 | 1.000 | 0.987 |
+| headroom, M2 on its dump path (V) | 0.149 | 0.522 | 0.326 | 0.374 |
+| headroom, cascode / sink (V) | 0.271 / 0.506 | 0.274 / 0.328 | 0.248 / 0.454 | 0.300 / 0.388 |
+| vrst_settling, worst (ns) | 43.5 | 31.3 | 46.5 | 42.4 |
+| out_int, worst error (mV) | 0.101 | 0.146 | 0.103 | 0.124 |
+
+- **W leaves its 1.00 V +- 50 mV plan at both supply crossings** (1.075 V and 0.900 V), because the VCG divider
+  sets W near 0.6 VDD by design. Every device keeps its saturation margin there, so it was not mended. The two
+  supply crossings are kept as rows (headroom_pixel_crossing, headroom_sink_crossing).
+- **M2 keeps 0.149 V on its dump path** at the slow-cold crossing (0.146 V in the first column), against the
+  0.12 V that gm/ID 18 needs at 70 C. It is the headroom_pixel_crossing row.
+- **The VRST follower now settles within 50 ns at ss_hot** (40.5 ns, row vrst_settling), where the first
+  column's loop crossed unity at 1.8 MHz (about 87 ns).
+
