@@ -5,7 +5,7 @@
 .option method=trap gmin=1e-16
 
 * The post-processing fits the tone at fsig after the first 200 us, so the two must change together.
-.param vdd=1.2 vddp=1.8 fsig=250 amplitude=5m
+.param vdd=1.2 vddp=1.8 fsig=500 amplitude=5m
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -105,7 +105,7 @@ vrst_n rst_on_n 0 pwl(0 0 620n 0 622n {vdd} 3125n {vdd} 3437.5n {vdd} 3439.5n 0 
 .nodeset v(xcascode.sg)=0.85
 
 .save v(int) v(vrst) v(xcascode.sg) v(vsnk) v(xcascode.x)
-.tran 5n 4.2m 0 50n
+.tran 5n 2.2m 0 50n
 
 .control
 * Refuse an operating point that only the transient fallback found.

@@ -26,7 +26,7 @@ def run_seconds(log):
 def bench_seconds(top):
     """CPU seconds summed over the runs of each bench, keyed by the run folder's parent."""
     totals, missing = defaultdict(float), []
-    logs = sorted({path for pattern in LOGS for path in Path(top).rglob(pattern)})
+    logs = sorted({path for pattern in LOGS for path in Path(top).rglob(pattern) if "spec" in path.parts})
     for log in logs:
         key = str(log.parent.parent.relative_to(top))
         try:
