@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model.noise import read_table
 from model.timing import CHANNELS, HALF_PERIOD_S
 
 SLOT_S = 20 * HALF_PERIOD_S
@@ -13,15 +14,9 @@ READ_BEFORE_END_S = 5e-9
 
 def read_waves(path):
     """Time, INT and VRST from the deck's wrdata file (four real vectors)."""
-    path = Path(path)
-    if not path.exists():
-        raise RuntimeError(f"{path} is missing: the simulation did not write it")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise RuntimeError(f"{path} is not a numeric table: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != 8 or not np.all(np.isfinite(data)):
-        raise RuntimeError(f"{path} does not hold four finite real vectors")
+    data = read_table(path, 8)
+    if data.shape[0] < 2:
+        raise RuntimeError(f"{path} holds fewer than two time points")
     return data[:, 0], data[:, 1], data[:, 3]
 
 

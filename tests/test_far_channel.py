@@ -42,5 +42,5 @@ def test_missing_and_garbled_tables_fail(tmp_path):
         far_channel.read_waves(tmp_path / "none.dat")
     bad = tmp_path / "bad.dat"
     bad.write_text("0 1 0 2\n1e-9 1 1e-9 2\n")
-    with pytest.raises(RuntimeError, match="four"):
+    with pytest.raises(RuntimeError, match="columns"):
         far_channel.read_waves(bad)

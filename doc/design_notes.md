@@ -171,3 +171,75 @@ meets the limit of its row.
 - **The VRST follower now settles within 50 ns at ss_hot** (40.5 ns, row vrst_settling), where the first
   column's loop crossed unity at 1.8 MHz (about 87 ns).
 
+## Noise, VRST and the hold buffers
+
+Per-device noise at 1 kHz at ss_hot, the worst corner (`noise ... dec 1 1k 1k 1`, then `print all` in the
+noise plot, on the noise deck of the schematic with the extracted core, 2026-12-22):
+
+| output | total (nV/rtHz) | largest parts |
+|---|---|---|
+| v(INT, VRST) into the deck's 100 kOhm | 498 | M1 438 (77%, flicker 74%), sink 217 (19%), sink filter pseudo-resistor 68, pixel pseudo-resistor 61 |
+| VRST, first column | 1309 | VB replica xp1 863 (44%), VB-gated stack PMOS xp7 611 (22%), VB mirror xn1 426 (11%) |
+| VRST, now | 375 | VRST mirror xn20 198 (28%), IREF diode xn0 179 (23%), replicas xn6 and xn7 120 each, VBP diode xp6 86 |
+| hold buffer output, first column | 382 | input device 343 (81%) |
+| hold buffer output, now | 181 | input device 123 (46%), current source 89, VBP diode 89 |
+
+- **VRST fell 85 mV when its replicas grew to 8 um by 2 um,** because they run at a lower VGS at 0.25 uA/um. The
+  stack resistor grew to about 166 kOhm, which puts VRST within 6 mV of its old level at every corner.
+- **The first IREF mirror for VRST carried most of its noise** (418 nV/rtHz at 1 kHz), because a 1 uA NMOS under a
+  PMOS mirror of two doubles its noise. The mirror is now one-to-one at 2 uA on long devices with 50 kOhm
+  degeneration, and the IREF diode has four times the area.
+- **The VBP path reached VRST up to 500 kHz** (16 nV/rtHz at 300 kHz), because the follower's current source is
+  six times the VBP diode. Its gate now sits behind a 20 kHz RC filter.
+- **The VRST follower slewed after each kick.** A flipped voltage follower sources only its bias current, and
+  the kick leaves about 0.2 pC to replace, which took over 25 ns at 8 uA. It runs at 12 uA with an 82 kOhm and
+  6 pF lead network at its drain node, which also set how much it overshoots.
+- **VRST stays over its 4.0 uVrms line at ss_hot** (4.51 uVrms record, listed as open with its attempts). The
+  rest is mirror and replica flicker plus the follower's white floor over the bandwidth that 50 ns needs.
+- **The first VRST settling bench gave the wrong step.** A fixed charging current gave 137 to 168 mV steps over
+  the capacitor corners. INT is now charged from a VRST-referenced source through a 4 um transmission gate.
+- **The noise bench lost its ss_cold operating point after the merge of the new bias generator,** with the
+  transient fallback in every variant of nodesets and stepping options. The hold nodes floated behind open
+  sampling switches. Noiseless 1 MOhm loads to VRST on the hold nodes, the transient decks' gmin and a sink
+  gate that starts near VSNK now find it at every corner. The VRST settling and far-channel benches had the
+  same floating hold nodes and now give them a DC level too.
+
+## Power-up and OUT_INT
+
+- **The sink gate took a charge kick at release** (1.6 mV at ss_cold, by hand). VSF jumped to its bias within
+  100 ns by charge sharing with the 1000-finger replica's gate, so the fifty filter fingers dumped their
+  channel charge onto the 10 pF node. VSF now recharges through a 0.1 uA limiter from a VSNK copy onto 2 pF,
+  and the worst gate error is 0.49 mV at ss_cold.
+- **VPR recharges slowly after release,** because only the replica's 0.1 nA brings it back. At ss_hot it sits
+  150 mV below its bias 100 us after release, which raises the pixel high-pass corner to about 20 Hz for
+  roughly a millisecond (run by hand). Gain and function rows are unaffected.
+- **OUT_INT missed by 4 to 5 mV in fast mode.** At the strobe INT still follows VRST's tail, and the sampling
+  switch opening kicks INT by 0.6 mV about 2 ns before STROBE falls. The ninth stage is its own follower at
+  8 uA with two loop time constants near 12 ns, and it holds the error under 0.15 mV at every corner.
+- **d_cosim cannot run a second analysis in one deck** ("This VVP simulation has already run"), so the OUT_INT
+  bench, which reads the stage's settled value with a DC sweep after its transient, drives phase_driver from
+  sources.
+- **The merged column drew 133.7 uW at tt,** over the 130 uW limit, with both the 12 uA VRST follower and a
+  12 uA OUT_INT stage. OUT_INT now runs at 8 uA (0.15 mV at worst), and the column draws 129.0 uW.
+- **Two blocks' new devices took the same instance names in the bias generator** (xn13, xp15 and xp16 for both
+  the VB copy and the VRST mirror) when their branches met. The VRST mirror's devices are renamed.
+
+## Drawn core
+
+- **The switch strips coupled INT into the hold nodes** (1.08 fF against 0.5 fF), because the sampling switch's
+  INT and CH Metal1 contact strips ran side by side over the whole finger. Each strip is now contacted only on
+  the side it leaves by, which gives 0.12 fF.
+- **Neighbouring hold plates coupled 1.8 fF** (about -58 dB onto a held neighbour) at 2.4 um apart. The hold
+  pitch is 38.5 um with a VSS TopMetal1 shield between the plates, and the coupling is below what the
+  extraction reports.
+- **The first INT capacitance measurement read 0.57 pF low,** because an AC probe at X had the steering switch
+  in series. The core bench now puts a known charge on INT in a transient from the reset state.
+- **Contact arrays broke Cnt.b 120 times** through floating-point rounding. Contacts are placed in whole grid
+  steps.
+- **The extracted core makes the column's fast mode 0.18 dB lower than record mode at ss_hot** (0.13 dB on the
+  schematic), from about 150 fF of capacitance on INT that does not halve beyond what CIB's side adds. Drawing
+  CIB larger by that amount would close most of it; it is inside the 0.3 dB row and was left.
+- **Crosstalk and the far-channel figure moved with the new bias generator and buffers,** to -65.0 dB at ff_hot
+  (the first column's worst was -67.8 dB, at tt) and to a flat -65.3 to -65.7 dB over slots and corners (from -68.1 dB at tt before the
+  merge). Both stay inside the -60 dB rows; the path was not traced in this pass.
+
