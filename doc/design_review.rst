@@ -23,14 +23,14 @@ design does about it, and the bench, row or run that covers it. Typical results 
      - X dumps into its own node VDMP, driven apart from VRST. VRST is a follower with a 50 ns time
        constant. The select moves after INT opens.
      - crosstalk bench, both neighbours (row crosstalk); gain bench (row gain_fast_match)
-     - Crosstalk -67.8 dB at tt, -77.3 to -69.3 dB at the other corners (schematic, CI run of 2026-12-21); fast-to-record difference 0.11 dB at tt
+     - Crosstalk -65.0 dB at worst (ff_hot) and -76.1 dB at tt; fast-to-record difference 0.184 dB at worst (ss_hot), both from the sign-off run named in the second table
    * - R2
      - The hold buffer's input range could not cover the integrator window at ff_hot.
      - serious
      - hv NMOS shunt, input device with its body on its source, VRST from a replica of that input device.
      - buffer bench at VRST and VRST +- 150 mV (row buffer_stability); column bench with full-scale steps
        of both signs (rows function, function_mismatch)
-     - Worst phase margin 61.3 degrees at tt and 54.4 at ff_cold; all eight channels follow steps of both signs at every corner and in five mismatch samples (schematic, CI run of 2026-12-21)
+     - Worst phase margin 58.4 degrees (ff_hot); all eight channels follow steps of both signs at every corner and in five mismatch samples (the sign-off run named in the second table)
    * - R3
      - The bridges give 0 V at the operating point, which was an illegal state, and a failed operating point
        would fall back silently to a transient.
@@ -44,33 +44,33 @@ design does about it, and the bench, row or run that covers it. Typical results 
      - serious
      - VC2 comes from a replica of M2 under a 0.25 V drop from VDDP.
      - gain bench prints M1's source-drain voltage (rows gain_record and function at ss_cold)
-     - Record gain 19.26 dB at ss_cold with M1 at 0.264 V of source-drain voltage; function met at ss_cold (schematic, CI run of 2026-12-21)
+     - Record gain 19.16 dB at ss_cold with M1 at 0.261 V of source-drain voltage; function met at ss_cold (the sign-off run named in the second table)
    * - R5
      - The gain centre left out the input attenuation and the follower's body effect.
      - serious
      - C1 is 3 pF, the buffer input has its body on its source, gm is about 61 uS, and the centre is
        19.6 dB at OUT.
      - row gain_record at every corner; row model_gain (not built yet)
-     - Record gain 19.59 dB at tt, inside 19.6 +- 0.3 dB; 17.66 dB at ss_hot and 21.25 dB at ff_cold; non-halving capacitance on INT 0.11 pF (schematic, integrator_core block deck run by hand on 2026-12-21)
+     - Record gain 19.45 dB at tt, 17.52 dB at ss_hot and 21.08 dB at ff_cold (the sign-off run named in the second table); row model_gain not built yet
    * - R6
      - The sink and its gate filter broke the noise budget at ss_hot.
      - serious
      - Sink W x L of 45 um2 or more at gm/ID of 8 or less, gate filter at 30 Hz or less with 10 pF or more.
      - noise bench (rows noise_record and noise_fast) at every corner
-     - Not met: record noise 18.2 uVrms at tt and 24.8 at ss_hot; VRST (13.5 at tt) and the hold buffers (5.2) exceed their budget lines (schematic .noise folded by the model, CI run of 2026-12-21); listed as open
+     - Met: record noise 9.16 uVrms at tt and 11.11 at ss_hot, fast noise 10.09 at worst, after the noise referral was corrected and VRST and the buffers were quietened (R11); the VRST part stays over its budget line at ss_hot (the sign-off run named in the second table)
    * - R7
      - A shared pixel rail couples every channel through gm R.
      - serious
      - Every whole-column bench holds a 4.4 Ohm shared VDDP section with 0.5 Ohm taps.
      - column, gain and crosstalk benches (row crosstalk)
-     - Met within the crosstalk figure above
+     - Met within the crosstalk figure above; the far-channel block bench puts the shared rail's flat coupling at -65 dB (row far_channel)
    * - R8
      - CI would take 30 to 40 minutes.
      - serious
      - Whole-column runs are kept to the rows that need them, and the CPU time of one ss_cold run and of the
        whole CI run are written in the README.
      - CI's own time, printed by the CI script
-     - CI took 2143 s on 8 cores, and one ss_cold column run 676 s while eight runs shared the cores (CI run of 2026-12-21)
+     - The sign-off of both configurations took 937 s on 8 cores, and its ngspice runs 118.3 core-minutes (signoff run at 84ca111); the CI run prints its own
    * - minor
      - A 0 to 10 mV crosstalk step pushes INT 126 mV off centre.
      - minor
@@ -80,7 +80,7 @@ design does about it, and the bench, row or run that covers it. Typical results 
    * - minor
      - Hold memory is 9% per frame in record and 17% in fast.
      - minor
-     - Gain and function are read three or more frames after each step.
+     - Gain is read three or more frames after each step. Function reads one frame after each step, where every channel shows 91% (record) or 83% (fast) of its step.
      - column and gain benches
      - in the benches
    * - minor
@@ -88,7 +88,7 @@ design does about it, and the bench, row or run that covers it. Typical results 
      - minor
      - Compensation at the drain node of each follower.
      - buffer bench
-     - 54.4 degrees at worst (ff_cold)
+     - 58.4 degrees at worst (ff_hot)
    * - minor
      - HALF/PARK have no grid point inside the 156 ns fast reset.
      - minor
@@ -100,24 +100,123 @@ design does about it, and the bench, row or run that covers it. Typical results 
      - minor
      - Kept under 0.3 pF in the schematic.
      - row gain_fast_match
-     - Record gain 19.59 dB at tt, inside 19.6 +- 0.3 dB; 17.66 dB at ss_hot and 21.25 dB at ff_cold; non-halving capacitance on INT 0.11 pF (schematic, integrator_core block deck run by hand on 2026-12-21)
+     - 261 fF at worst on the extracted core with the X node and the OUT_INT gate (ss_cold, row core_int_fixed), and a fast-to-record difference of 0.184 dB at worst in the column (the sign-off run named in the second table)
    * - C1
      - After power-up the pixel gates take minutes to reach their bias when cold, since the pseudo-resistor
        conducts in subthreshold.
      - serious
-     - None yet. The pseudo-resistor is one gate-biased hv PMOS (133 to 311 GOhm), so the gate settles in seconds rather than minutes, but no bypass at reset is built.
-     - pixel power-up run by hand; the ss_cold supply-ramp bench is not built yet (listed as open)
-     - Holds in part: G comes within 5 mV of VB 35 s after power-up at ss_cold (33 s at tt, 18 s at ff_hot), schematic runs by hand
+     - The RST_N port pulls the pseudo-resistor lines to VSS while it is low (R9 in the second table).
+     - power_up bench at ss_cold (rows power_up_gates and power_up_channels)
+     - Met: every gate within 0.493 mV of its bias, and eight channels following, in the first frames after a 200 us reset at ss_cold
    * - C2
      - The drawn integrator core is never checked for DRC or LVS, or simulated as extracted.
      - serious
-     - The drawn core gets its own configuration of kind analog, with DRC, LVS and extracted benches for
-       the fast-to-record ratio, reset and channel residual at every corner.
-     - not built yet (listed as open)
-     - not run
+     - The drawn core has its own configuration of kind analog with DRC, LVS and the extracted core's
+       fast-to-record bench, and every column row simulates the extracted core.
+     - signoff/integrator_core.toml (rows core_fast_match and core_int_fixed); the column's rows
+     - Zero DRC errors, an LVS match, and 0.091 dB at worst (the core's sign-off run named in the second table)
    * - C3
      - STROBE marks OUT_INT valid while it is still changing, and nothing reads OUT_INT.
      - serious
      - The falling edge of STROBE is the sampling point. RST closes 6.2 to 7.7 ns after SMP opens over corners, so INT still holds at that edge.
-     - column bench compares OUT_INT with OUTk at the falling edge of STROBE in both modes
-     - Holds in fast mode: OUT_INT at the falling edge of STROBE is 4.1 to 5.0 mV from the held value (0.16 mV in record at tt); listed as open
+     - out_int bench (rows out_int_at_strobe and out_int_at_strobe_mismatch, R12 in the second table)
+     - Met: 0.139 mV at worst over the corners
+
+Review of the revision after the first column
+=============================================
+
+The revision that followed the first column (noise referral, quiet VRST and buffers, power-up reset,
+OUT_INT stage, far channels, drawn core, CI time) was reviewed in the same way by a reviewer with no part
+in it. The table keeps its findings. Results are from the `signoff run` of both configurations on main at commit 84ca111 (2026-12-22, 8 cores) on the schematic with the extracted integrator
+core, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 15 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in this design
+     - Covered by
+     - Result
+   * - R9
+     - The power-up pull-down of VPR and VSF would draw about 190 uA out of VB through the thousand-finger
+       replicas and leave every gate about 0.4 V low after release.
+     - serious
+     - While the RST_N port is low, hv NMOS pull-downs hold VPR and VSF at VSS. The VPR replica hangs from
+       its own copy of VB behind an open switch, and the VSF replica from its own copy of VSNK through a
+       0.1 uA limiter, so VB and VSNK carry no reset current and the lines recharge after release.
+     - power_up bench at ss_cold (rows power_up_gates and power_up_channels); function rows
+     - Worst gate error 0.493 mV against 1 mV, and all eight channels follow a full-scale step in the first two frames after release (ss_cold). Recharging VPR takes about 1 ms after release, during which the pixel high-pass corner is higher (ss_hot, run by hand)
+   * - R10
+     - The first column's runs added up to about 200 core-minutes against 150.
+     - serious
+     - The whole-column decks keep trtol at its default of 7 (ngspice sets it to 1 once a bridge is present),
+       which halved their CPU time, and the column deck reads one frame after each step. Every bench prints
+       its own CPU time, and CI prints them by bench with their sum.
+     - CI's own output
+     - 118.3 core-minutes of simulation and 937 s on 8 cores for both configurations (signoff run at 84ca111)
+   * - R11
+     - The 3 uV VRST line sat under two white floors, the follower's noise bandwidth and the unfiltered GX
+       node, with the buffer line near 4.4 uV.
+     - moderate
+     - VRST's current comes from a one-to-one long mirror of IREF, GX sits behind 200 kOhm into 40 pF
+       (near 20 kHz), and the follower runs at 12 uA with a lead network. The channel buffers' input
+       devices are 8 um by 2 um with 4 pF on OUT.
+     - rows noise_record and noise_fast with their printed parts; row vrst_settling
+     - Record-mode noise 8.02 to 11.11 uVrms and fast-mode noise 7.49 to 10.09 uVrms over the corners (worst ss_hot). The VRST part is 2.50 to 4.51 uVrms, over its 4.0 uVrms line at ss_hot (listed as open), the buffer part 2.02 to 3.38 uVrms, and VRST settles in 31.0 to 44.5 ns
+   * - R12
+     - OUT_INT within 1 mV of another channel's output was below two buffers' untrimmed offset.
+     - moderate
+     - The out_int bench compares OUT_INT at the falling edge of STROBE with the same stage settled on the
+       same INT, read by a DC sweep of that stage in the same run, so the mismatch draw is the same. The
+       ninth stage is its own 8 uA cell.
+     - rows out_int_at_strobe (every corner) and out_int_at_strobe_mismatch (five samples)
+     - 0.059 to 0.139 mV over the corners, and 0.088 to 0.119 mV over five mismatch samples at tt
+   * - R13
+     - Growing the ninth buffer with the others would raise the fast-mode residual through its gate charge.
+     - moderate
+     - The OUT_INT stage has a 6 um by 0.5 um input device, not the channel buffers' 16 um2. The core bench
+       counts its gate at its bootstrapped value and the X node in the capacitance on INT that does not
+       halve.
+     - rows crosstalk and gain_fast_match on the extracted core; rows core_fast_match and core_int_fixed
+     - In the column, crosstalk -65.0 dB at worst (ff_hot) and a fast-to-record difference of 0.184 dB at worst (ss_hot). On the core alone, 0.091 dB at worst (ff_hot) and 261 fF of capacitance on INT that does not halve (ss_cold)
+   * - minor
+     - At ss_cold a reset finger carries only 20 to 40 nA, so reset must hold 0.1 to 0.2 ms there.
+     - minor
+     - The power-up bench ramps the supplies over 10 us and holds RST_N for 200 us at ss_cold.
+     - row power_up_gates
+     - 0.493 mV at ss_cold
+   * - minor
+     - A new filter node behind a thick-oxide gate in the VRST reference needs the same reset.
+     - minor
+     - GX is filtered by a kit resistor, not a pseudo-resistor, so it needs no reset. Its follower gate
+       leaks a few pA, which moves GX by well under a millivolt.
+     - noise and vrst_settling benches at every corner
+     - VRST sits at 0.477 to 0.655 V over the corners, as before
+   * - minor
+     - The pull-down must follow the RST_N port, never the sequencer's Ci reset phase.
+     - minor
+     - The bias generator takes the RST_N pin of the column directly.
+     - power_up bench; every whole-column bench holds RST_N low for 0.5 us
+     - function rows met at every corner
+   * - minor
+     - core.fast_delta_db must be read after four or more samples.
+     - minor
+     - The core bench reads each level after four samples of its own.
+     - row core_fast_match
+     - 0.091 dB at worst (ff_hot)
+   * - minor
+     - Coupling from the INT spine into a hold node must stay under 0.5 fF.
+     - minor
+     - Each sampling switch contacts its INT and CH strips on opposite ends, and a VSS shield stands between
+       hold plates.
+     - extraction of the drawn core
+     - 0.12 fF from INT into each hold node (signoff extract of the drawn core, 2026-12-22)
+   * - minor
+     - The cascode gate VCG carries about 70 nV per root hertz from its bare divider.
+     - minor
+     - 5 pF on VCG puts the divider's noise above 130 kHz.
+     - noise rows
+     - in the pixel, wire and sink part of the noise rows

@@ -14,50 +14,75 @@ each result onto its own hold capacitor and returns eight held channels at 40 kS
                                                                    |-> DMP switch -> VDMP      |-> SMP1..8 -> CH -> FVF -> OUT1..8
                                                                    sink (IREF mirror)          |-> FVF -> OUT_INT
  CLK, MODE, RST_N -> sequencer (SystemVerilog, d_cosim) -> select decoder and phase drivers -> A/B, INT/DMP, RST, SMP, HALF/PARK
- IREF -> bias generator -> VB, VPR, VC2, VCG, VSNK, VSF, VRST (follower), VDMP, VBP
+ IREF -> bias generator -> VB, VPR, VC2, VCG, VSNK, VSF, VRST (follower), VDMP, VBP; RST_N resets VPR and VSF
 ```
 
 ## Results
 
-The table below was written by `sim/results_table.py` from `build/signoff/column/spec/values.csv` of the
-CI run named in its last column (the whole `signoff run signoff/column.toml` on a clean clone, 8 cores).
-Every figure is from the schematic (no block is drawn yet); the noise rows are .noise estimates of the
-schematic, folded by the Python model through the integration window and the sampling, and they exclude
-the electrode's own thermal noise. The last line of that run is SIGNOFF OPEN: every miss is on
-`signoff/pending`, and only SIGNOFF PASS is signed off.
+The tables below were written by `sim/results_table.py` from the `spec/values.csv` files of the
+`signoff run` of both configurations on main at commit 84ca111 (2026-12-22, 8 cores). The commits after it
+change how the far-channel fit reads its table, the open items and the documents, not a circuit or a bench.
+The column's rows run the schematic of every block with the integrator core extracted from its drawn layout
+(C only); the core's own rows run the extracted core alone. The noise rows are .noise estimates of that
+netlist, folded by the Python model through the integration window and the sampling, and they exclude the
+electrode's own thermal noise. The last line of the column's run is SIGNOFF OPEN, because the rows of the
+column model and of the sequencer's bench and flow are not built yet (each is on `signoff/pending`). The
+core's run ends in SIGNOFF PASS. Only SIGNOFF PASS is signed off.
 
 | row | limit | worst | corner | source | run |
 |---|---|---|---|---|---|
-| gain_record | at least 17 and at most 22 dB | 17.66 | ss_hot | schematic | CI run of 2026-12-21 |
-| gain_fast_match | at most 0.3 dB | 0.129 | ss_hot | schematic | CI run of 2026-12-21 |
-| noise_record | at most 15 uVrms | 24.84 | ss_hot | schematic .noise folded by the model | CI run of 2026-12-21 |
-| noise_fast | at most 20 uVrms | 25.98 | ss_hot | schematic .noise folded by the model | CI run of 2026-12-21 |
-| crosstalk | at most -60 dB | -67.76 | tt | schematic | CI run of 2026-12-21 |
-| hp_corner | at most 2 Hz | 0.4256 | ff_hot | schematic | CI run of 2026-12-21 |
-| power | at most 130 uW | 104.4 | tt | schematic | CI run of 2026-12-21 |
+| gain_record | at least 17 and at most 22 dB | 17.52 | ss_hot | schematic, extracted core | signoff run at 84ca111 |
+| gain_fast_match | at most 0.3 dB | 0.1841 | ss_hot | schematic, extracted core | signoff run at 84ca111 |
+| noise_record | at most 15 uVrms | 11.11 | ss_hot | schematic, extracted core .noise folded by the model | signoff run at 84ca111 |
+| noise_fast | at most 20 uVrms | 10.09 | ss_hot | schematic, extracted core .noise folded by the model | signoff run at 84ca111 |
+| crosstalk | at most -60 dB | -65.04 | ff_hot | schematic, extracted core | signoff run at 84ca111 |
+| hp_corner | at most 2 Hz | 0.5418 | ff_hot | schematic, extracted core | signoff run at 84ca111 |
+| power | at most 130 uW | 129 | tt | schematic, extracted core | signoff run at 84ca111 |
 | model_gain | at most 0.5 dB | not run | | | see signoff/pending |
-| function_typical | at least 8 channels | 8 | tt | schematic | CI run of 2026-12-21 |
-| function | at least 8 channels | 8 | all 5 runs | schematic | CI run of 2026-12-21 |
-| function_mismatch | at least 8 channels | 8 | all 5 runs | schematic | CI run of 2026-12-21 |
-| buffer_stability | at least 45 deg | 54.36 | ff_cold | schematic | CI run of 2026-12-21 |
+| function_typical | at least 8 channels | 8 | tt | schematic, extracted core | signoff run at 84ca111 |
+| function | at least 8 channels | 8 | all 5 runs | schematic, extracted core | signoff run at 84ca111 |
+| function_mismatch | at least 8 channels | 8 | all 5 runs | schematic, extracted core | signoff run at 84ca111 |
+| buffer_stability | at least 45 deg | 58.43 | ff_hot | schematic, extracted core | signoff run at 84ca111 |
 | sequencer_bench | at most 0 mismatches | not run | | | see signoff/pending |
 | sequencer_reset | at most 0 outputs | not run | | | see signoff/pending |
 | flow_route | at most 0 violations | not run | | | see signoff/pending |
 | flow_slack_slow | at least 0 ns | not run | | | see signoff/pending |
 | flow_slack_fast | at least 0 ns | not run | | | see signoff/pending |
-| noise_lfp | at most 50 uVrms | 31.74 | ff_hot | schematic .noise folded by the model | CI run of 2026-12-21 |
+| noise_lfp (stretch) | at most 50 uVrms | 32.08 | ff_hot | schematic, extracted core .noise folded by the model | signoff run at 84ca111 |
 | thd | at most -40 dB | not run | | | see signoff/pending |
+| headroom_pixel | at least 0.12 V | 0.2633 | ss_hot | schematic, extracted core | signoff run at 84ca111 |
+| headroom_pixel_crossing | at least 0.12 V | 0.1489 | ss_cold vdd=1.26 | schematic, extracted core | signoff run at 84ca111 |
+| headroom_cascode | at least 0.12 V | 0.2045 | ss_cold | schematic, extracted core | signoff run at 84ca111 |
+| headroom_sink | at least 0.25 V | 0.3277 | ff_hot | schematic, extracted core | signoff run at 84ca111 |
+| headroom_sink_crossing | at least 0.25 V | 0.3278 | ff_hot vdd=1.14 | schematic, extracted core | signoff run at 84ca111 |
+| pixel_sink_spread (stretch) | at most 228 nA | 131.9 | tt, 3sigma of 5 samples | schematic, extracted core | signoff run at 84ca111 |
+| gain_spread (stretch) | at most 0.023 sigma/mean | 0.01318 | tt, sigma/mean of 5 samples | schematic, extracted core | signoff run at 84ca111 |
+| far_channel | at most -60 dB | -65.27 | ss_hot | schematic, extracted core | signoff run at 84ca111 |
+| power_up_gates | at most 1 mV | 0.4933 | ss_cold | schematic, extracted core | signoff run at 84ca111 |
+| power_up_channels | at least 8 channels | 8 | ss_cold | schematic, extracted core | signoff run at 84ca111 |
+| out_int_at_strobe | at most 1 mV | 0.1389 | ff_hot | schematic, extracted core | signoff run at 84ca111 |
+| out_int_at_strobe_mismatch | at most 1 mV | 0.1193 | tt sample 4 | schematic, extracted core | signoff run at 84ca111 |
+| vrst_settling | at most 50 ns | 44.5 | ss_cold | schematic, extracted core | signoff run at 84ca111 |
 
-Run times on this 8-core machine, from the same CI run: the whole CI took 2143 s, and one ss_cold
-whole-column run (190 us of simulated time, the column bench) took 676 s while eight such runs shared the
-eight cores. There are 20 whole-column runs in the sign-off (column at five corners and five mismatch
-samples, gain and crosstalk at five corners), so a 2-core machine needs about four times as long.
+| row | limit | worst | corner | source | run |
+|---|---|---|---|---|---|
+| core_fast_match | at most 0.3 dB | 0.09112 | ff_hot | extracted core | signoff run at 84ca111 |
+| core_int_fixed | at most 300 fF | 261.1 | ss_cold | extracted core | signoff run at 84ca111 |
 
-![Column at typical](doc/column_waveforms.png)
+The column's own rows cover headroom at the corners and at two supply crossings, the far-channel residual
+from a block bench, the power-up reset, the settling of OUT_INT and of VRST, and the spread over mismatch
+samples (two stretch rows, printed only). `make crossings` runs each block's short bench at the crossings
+that the corners leave out; its record is in doc/design_notes.md.
 
-The plot comes from `make sim` (schematic, tt): every channel steps at 50 us in record mode, MODE rises at
-105 us and the column changes to fast mode at the next frame start, and the channels step again at 151 us.
-OUT_INT shows each pixel's integration in turn.
+That run took 937 s on 8 cores for both configurations, and its ngspice runs added up to 118.3 core-minutes of CPU (whole-column benches: gain 35.6, column 35.3, crosstalk 23.3; the far-channel block bench 14.5; everything else 9.7), as `sim/cpu_time.py` reads them from each run's own cpu_s figure. One ss_cold column run (116 us simulated) took 216 s of CPU and one ss_cold gain run (202.5 us) 419 s while eight runs shared the cores. `.ci/run` prints the same table by bench, their sum, and the CPU time of all its test processes, so a 2-core machine needs about four times the wall time.
+
+![Column at typical](doc/column_waveforms.png) ![Drawn integrator core](doc/integrator_core_layout.png)
+
+The waveform plot comes from `make sim` (schematic, tt): every channel steps at 50 us in record mode, MODE
+rises at 55 us and the column changes to fast mode at the next frame start (76 us), and the channels step
+again at 101 us. OUT_INT shows each pixel's integration in turn. The layout plot is the drawn integrator
+core (`make layout`, then `layout/plot.py`): the 2 by 2 common-centroid Ci above, the switches and the INT
+spine in the middle, and the eight hold capacitors with a dummy at each end below.
 
 ## Ports
 
@@ -67,7 +92,7 @@ OUT_INT shows each pixel's integration in turn.
 | IREF | in | 2 uA into the pin | bench reference current |
 | CLK | in | 0 / VDD, 3.2 MHz | clock, both edges used |
 | MODE | in | 0 / VDD | 0 record (40 kS/s a channel), 1 fast (80 kS/s); taken at the next frame start |
-| RST_N | in | 0 / VDD | sequencer reset, active low |
+| RST_N | in | 0 / VDD | reset, active low: the sequencer, and the pixel and sink-filter pseudo-resistor lines (hold it low for 200 us after power-up) |
 | OUT1..OUT8 | out | about 0.1 to 0.6 V | held channel voltages, inverting (a rising electrode voltage lowers OUT) |
 | OUT_INT | out | same | the integrator value while it holds |
 | STROBE | out | 0 / VDD | high during each sample phase; its falling edge is the sampling point of OUT_INT |
@@ -78,8 +103,9 @@ OUT_INT shows each pixel's integration in turn.
 | VSS | ground | 0 | |
 
 Output offsets are untrimmed. Each channel's output keeps 9% of its previous sample in record mode and 17%
-in fast mode (schematic, integrator_core block deck run by hand on 2026-12-21), so a step is read three or
-more frames later.
+in fast mode (schematic, integrator_core block deck run by hand on 2026-12-21), so a step settles to 0.1%
+three or more frames later. Record-mode power at tt is 129.0 uW against the specification's 130 uW
+(schematic with the extracted core, signoff run at 84ca111).
 
 ## Use
 
@@ -87,7 +113,8 @@ Set-up and the column at typical (writes `doc/column_waveforms.png`):
 
     make sim
 
-The tests (pytest, then the whole sign-off, `signoff run signoff/column.toml`):
+The tests (pytest, then the whole sign-off, `signoff run` on signoff/column.toml and on
+signoff/integrator_core.toml):
 
     make test
 
@@ -101,17 +128,20 @@ The tests (pytest, then the whole sign-off, `signoff run signoff/column.toml`):
 | ngspice 45 with XSPICE d_cosim | every bench |
 | Icarus Verilog 13 | the sequencer in d_cosim |
 | IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2) | device models, cap_cmim, rppd, rhigh, cparasitic, Rparasitic |
-| Python 3 with numpy, scipy, matplotlib, pytest | noise folding, plots, tests |
+| Python 3 with numpy, scipy, matplotlib, pytest, gdstk | noise folding, measurements, plots, the core's layout, tests |
+| KLayout, Magic and Netgen (through `signoff`) | DRC, extraction and LVS of the drawn core |
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
-| cells/ | one block a file: pixel, wire_cascode, integrator_core, hold_buffer, bias_gen, select_driver, phase_driver; column.spice is the top that the benches include |
+| cells/ | one block a file: pixel, wire_cascode, integrator_core, hold_buffer, out_int_buffer, bias_gen, select_driver, phase_driver; column.spice is the top that the benches include |
+| layout/ | the gdstk script of the drawn integrator core (`make layout`, GDS under build/gds) and its plot |
 | rtl/ | the sequencer and its one-vector wrapper for d_cosim |
-| benches/ | ngspice decks: column, gain, crosstalk, hpf, buffer, noise |
-| model/ | noise folding through the integration and the sampling, plots |
+| benches/ | ngspice decks: column, gain, crosstalk, hpf, buffer, noise, headroom, far_channel, power_up, out_int, vrst_settling, core_fast_match |
+| model/ | noise folding through the integration and the sampling, the far-channel tone fit, plots |
 | sizing/ | the gm/ID sweep (`make gmid`, written under build/gmid) |
-| sim/ | writes a bench deck that plain ngspice runs at one corner (`make sim`), and the results table above |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| sim/ | writes a bench deck that plain ngspice runs at one corner (`make sim`), the crossing corners (`make crossings`), the CPU time report and the results table above |
+| signoff/ | the sign-off configurations of the column and of the drawn core, the locked limits and the list of open items |
+| tests/ | pytest tests of the project's Python, and the planted faults under tests/faults |
 | doc/ | design review table, design notes |
