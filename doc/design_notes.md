@@ -125,7 +125,7 @@ Figures in this section are from `signoff sim` runs of the schematic on 2026-12-
   tt and 0.4256 Hz at ff_hot, the same to four digits as with the default, so the default did not raise it.
   The noise bench lost its operating point at ss_cold with 1e-16 S (transient fallback) and gave the same
   figures to four digits at the other four corners. It now runs at 1e-16 S, once its open hold nodes were
-  given a DC level (see below). The buffer bench keeps the default, because its loops hold no gigaohm node.
+  given a DC level (see below). The buffer bench keeps the default, because the loops it measures hold no gigaohm node.
 - **A swept .dc found a wrong operating point for the headroom bench.** Sweeping INT across its window from
   the low end gave W near 1.5 V and VRST near 1.3 V, and at ss_cold the solver reached its point only
   through the transient fallback, with the sink gate 76 mV off VSNK (2 uA of false pixel-to-sink offset).
