@@ -70,7 +70,7 @@ design does about it, and the bench, row or run that covers it. Typical results 
      - Whole-column runs are kept to the rows that need them, and the CPU time of one ss_cold run and of the
        whole CI run are written in the README.
      - CI's own time, printed by the CI script
-     - The sign-off of both configurations took 937 s on 8 cores, and its ngspice runs 118.3 core-minutes (signoff run at 84ca111); the CI run prints its own
+     - The sign-off of both configurations took 937 s on 8 cores, and its ngspice runs 118.3 core-minutes (signoff run at 84ca111); the clean-clone CI run of 3effe3c took 809 s and 100.0 core-minutes
    * - minor
      - A 0 to 10 mV crosstalk step pushes INT 126 mV off centre.
      - minor

@@ -74,7 +74,7 @@ from a block bench, the power-up reset, the settling of OUT_INT and of VRST, and
 samples (two stretch rows, printed only). `make crossings` runs each block's short bench at the crossings
 that the corners leave out; its record is in doc/design_notes.md.
 
-That run took 937 s on 8 cores for both configurations, and its ngspice runs added up to 118.3 core-minutes of CPU (whole-column benches: gain 35.6, column 35.3, crosstalk 23.3; the far-channel block bench 14.5; everything else 9.7), as `sim/cpu_time.py` reads them from each run's own cpu_s figure. One ss_cold column run (116 us simulated) took 216 s of CPU and one ss_cold gain run (202.5 us) 419 s while eight runs shared the cores. `.ci/run` prints the same table by bench, their sum, and the CPU time of all its test processes, so a 2-core machine needs about four times the wall time.
+That run took 937 s on 8 cores for both configurations, and its ngspice runs added up to 118.3 core-minutes of CPU (whole-column benches: gain 35.6, column 35.3, crosstalk 23.3; the far-channel block bench 14.5; everything else 9.7), as `sim/cpu_time.py` reads them from each run's own cpu_s figure. One ss_cold column run (116 us simulated) took 216 s of CPU and one ss_cold gain run (202.5 us) 419 s while eight runs shared the cores. `.ci/run` prints the same table by bench, their sum, and the CPU time of all its test processes, so a 2-core machine needs about four times the wall time. The clean-clone run of `.ci/run` on commit 3effe3c (2026-12-22, 8 cores, empty HOME) gave the same values.csv files, took 809 s in all, and summed 100.0 core-minutes of ngspice CPU.
 
 ![Column at typical](doc/column_waveforms.png) ![Drawn integrator core](doc/integrator_core_layout.png)
 
