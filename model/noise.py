@@ -147,9 +147,10 @@ def main():
     buffer_f, buffer_psd = spectrum(folder / "buffer.dat")
     signal_f, signal = response(folder / "signal.dat")
     impedance_f, impedance = response(folder / "impedance.dat")
-    impedance_on_grid = at_frequency(impedance_f, impedance, frequency)
-    current_psd = integrator_current(frequency, output_psd, impedance_on_grid)
-    gm, capacitance = in_band_load(at_frequency(signal_f, signal, frequency), impedance_on_grid, frequency)
+    if not np.array_equal(signal_f, impedance_f):
+        sys.exit("the two AC sweeps do not share one frequency grid")
+    current_psd = integrator_current(frequency, output_psd, at_frequency(impedance_f, impedance, frequency))
+    gm, capacitance = in_band_load(signal, impedance, impedance_f)
 
     print("note: figures are .noise estimates folded by the model; they exclude the electrode's own thermal noise")
     print(f"signal_gm_us = {gm * 1e6:.4g}")

@@ -21,7 +21,8 @@ each result onto its own hold capacitor and returns eight held channels at 40 kS
 
 The tables below were written by `sim/results_table.py` from the `spec/values.csv` files of the
 `signoff run` of both configurations on main at commit 84ca111 (2026-12-22, 8 cores). The commits after it
-change how the far-channel fit reads its table, the open items and the documents, not a circuit or a bench.
+change how the far-channel fit reads its table and how the noise command reads its in-band load (the same
+noise figures at tt and ss_hot), the open items and the documents, not a circuit or a deck.
 The column's rows run the schematic of every block with the integrator core extracted from its drawn layout
 (C only); the core's own rows run the extracted core alone. The noise rows are .noise estimates of that
 netlist, folded by the Python model through the integration window and the sampling, and they exclude the

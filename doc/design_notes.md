@@ -174,6 +174,11 @@ meets the limit of its row.
 
 ## Noise, VRST and the hold buffers
 
+Figures in this section and the next two are from `signoff sim` runs of 2026-12-22 at the corner named:
+the schematic with the schematic core while each block was designed, and the schematic with the
+extracted core after the blocks met on main (the merged figures, which the README's sign-off run repeats).
+Runs by hand are marked so.
+
 Per-device noise at 1 kHz at ss_hot, the worst corner (`noise ... dec 1 1k 1k 1`, then `print all` in the
 noise plot, on the noise deck of the schematic with the extracted core, 2026-12-22):
 
