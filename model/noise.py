@@ -1,12 +1,10 @@
 import os
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from model import folding
+from model import folding, spice
 from model.timing import MODES
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,7 +14,6 @@ PROBE_HZ = 1e3
 SWEEP = {"points": 20, "start": 0.1, "stop": 20e6}
 
 CONTROL = """
-.control
 noise v(int,vrst) vsig dec {points} {start} {stop}
 setplot noise1
 wrdata {folder}/integrator.dat onoise_spectrum
@@ -31,9 +28,7 @@ wrdata {folder}/signal.dat v(int,vrst)
 alter vsig acmag=0
 alter iprobe acmag=1
 ac dec {points} {start} {stop}
-wrdata {folder}/impedance.dat v(int,vrst)
-.endc
-"""
+wrdata {folder}/impedance.dat v(int,vrst)"""
 
 
 def read_table(path, width):
@@ -118,29 +113,16 @@ def mode_figures(mode, frequency, current_psd, vrst_f, vrst_psd, buffer_f, buffe
     return total, lfp, parts, gain
 
 
-def deck_text(header, netlist, body, folder):
-    """The noise deck. The header comes last, because the last .param wins and the corner's supplies must win."""
-    return (f"* noise of one pixel in its integrate state\n.include {netlist}\n{body}\n.include {header}\n"
-            + CONTROL.format(folder=folder, **SWEEP) + ".end\n")
-
-
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    header, netlist, folder = spice.corner_files()
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    deck = folder / "noise_run.sp"
     body = (ROOT / "benches/noise.sp").read_text().split("\n", 1)[1]
-    deck.write_text(deck_text(header, netlist, body, folder))
     written = ("integrator.dat", "vrst.dat", "buffer.dat", "signal.dat", "impedance.dat")
-    for old in written:
-        (folder / old).unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "noise_ngspice.log").write_text(log)
-    if done.returncode != 0:
-        sys.exit(f"ngspice failed (exit {done.returncode}); see {folder / 'noise_ngspice.log'}")
-    if "Transient op" in log:
-        sys.exit(f"the operating point converged only through ngspice's transient fallback; see {folder / 'noise_ngspice.log'}")
+    try:
+        spice.run(folder, "noise_run", spice.deck_text("noise of one pixel in its integrate state", header, netlist, body,
+                                                      CONTROL.format(folder=folder, **SWEEP)), written)
+    except RuntimeError as error:
+        sys.exit(str(error))
 
     frequency, output_psd = spectrum(folder / "integrator.dat")
     vrst_f, vrst_psd = spectrum(folder / "vrst.dat")
@@ -166,8 +148,7 @@ def main():
     print(f"record_ap_uvrms = {figures['record'][0] * 1e6:.4g}")
     print(f"fast_ap_uvrms = {figures['fast'][0] * 1e6:.4g}")
     print(f"record_lfp_uvrms = {figures['record'][1] * 1e6:.4g}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

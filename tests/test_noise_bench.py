@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import noise
+from model import noise, spice
 
 
 def test_spectrum_squares_the_density(tmp_path):
@@ -122,6 +122,6 @@ def test_current_refers_by_the_in_band_transconductance():
 
 
 def test_corner_header_follows_the_deck_defaults():
-    text = noise.deck_text("head.spice", "cells.spice", ".param vdd=1.2 vddp=1.8\nvdd vdd 0 {vdd}", "/run")
+    text = spice.deck_text("noise", "head.spice", "cells.spice", ".param vdd=1.2 vddp=1.8\nvdd vdd 0 {vdd}", "run")
     assert text.index(".param vdd=1.2") < text.index(".include head.spice") < text.index(".control")
     assert text.index(".include cells.spice") < text.index(".param vdd=1.2")

@@ -1,0 +1,49 @@
+import os
+import resource
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def corner_files():
+    """The corner header and the netlist of every cell, as signoff hands them to a command bench."""
+    try:
+        return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        raise RuntimeError(f"{missing.args[0]} is not set: run this through signoff") from None
+
+
+def deck_text(title, header, netlist, body, control):
+    """A deck whose corner header comes last, because the last .param wins and the corner's supplies must win."""
+    return f"* {title}\n.include {netlist}\n{body}\n.include {header}\n.control\n{control}\n.endc\n.end\n"
+
+
+def run(folder, name, text, written=()):
+    """Runs one deck in folder and returns its log. Fails on an ngspice error, a missing output file or an
+    operating point that only the transient fallback found."""
+    folder = Path(folder)
+    for old in written:
+        (folder / old).unlink(missing_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {name} (exit {done.returncode}); see {folder / name}.log")
+    if "Transient op" in log:
+        raise RuntimeError(f"{name}: the operating point converged only through ngspice's transient fallback")
+    for line in log.splitlines():
+        if line.lower().startswith("error"):
+            raise RuntimeError(f"{name}: {line.strip()}")
+    for output in written:
+        if not (folder / output).exists():
+            raise RuntimeError(f"{name} did not write {output}")
+    return log
+
+
+def cpu_seconds():
+    """CPU time of every simulation that this process started."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
