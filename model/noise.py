@@ -1,6 +1,7 @@
 import os
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -86,18 +87,20 @@ def in_band_load(signal, impedance, frequency, probe=PROBE_HZ):
     return transconductance, admittance.imag / (2 * np.pi * probe)
 
 
-def mode_figures(mode, frequency, current_psd, vrst_f, vrst_psd, buffer_f, buffer_psd, gm, capacitance, kelvin):
+def mode_figures(mode, frequency, current_psd, vrst_f, vrst_psd, buffer_f, buffer_psd, gm, capacitance, kelvin,
+                 ci=None, hold=None):
     """Input-referred band noise of one mode, with its parts, in V rms.
 
     The INT current is integrated over the window and referred by the in-band transconductance, so a
     source behind the wire pole keeps the signal's own filtering. VRST, reset and hold noise are voltages
-    sampled at the slot end, referred by the integrator gain.
+    sampled at the slot end, referred by the integrator gain. ci and hold, where given, are the mode's
+    measured INT and hold capacitances in place of the record INT capacitance and the drawn hold value.
     """
     timing = MODES[mode]
     window, rate = timing["integration_s"], timing["rate_hz"]
-    ci = capacitance * timing["ci_share"]
+    ci = capacitance * timing["ci_share"] if ci is None else ci
     gain = gm * window / ci
-    hold = timing["hold_f"]
+    hold = timing["hold_f"] if hold is None else hold
     input_psd = current_psd / gm ** 2
     parts = {
         "pixel_wire_sink": folding.band_rms(frequency, input_psd, window, rate, *AP_BAND),
@@ -113,34 +116,51 @@ def mode_figures(mode, frequency, current_psd, vrst_f, vrst_psd, buffer_f, buffe
     return total, lfp, parts, gain
 
 
-def main():
-    header, netlist, folder = spice.corner_files()
-    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+class NoiseRun(NamedTuple):
+    frequency: np.ndarray
+    current_psd: np.ndarray
+    vrst_f: np.ndarray
+    vrst_psd: np.ndarray
+    buffer_f: np.ndarray
+    buffer_psd: np.ndarray
+    gm: float
+    capacitance: float
+
+
+def simulate(header, netlist, folder):
+    """The noise deck at the corner, read back as the INT noise current, the VRST and buffer spectra and the
+    in-band load."""
     body = (ROOT / "benches/noise.sp").read_text().split("\n", 1)[1]
     written = ("integrator.dat", "vrst.dat", "buffer.dat", "signal.dat", "impedance.dat")
-    try:
-        spice.run(folder, "noise_run", spice.deck_text("noise of one pixel in its integrate state", header, netlist, body,
-                                                      CONTROL.format(folder=folder, **SWEEP)), written)
-    except RuntimeError as error:
-        sys.exit(str(error))
-
+    spice.run(folder, "noise_run", spice.deck_text("noise of one pixel in its integrate state", header, netlist, body,
+                                                  CONTROL.format(folder=folder, **SWEEP)), written)
     frequency, output_psd = spectrum(folder / "integrator.dat")
     vrst_f, vrst_psd = spectrum(folder / "vrst.dat")
     buffer_f, buffer_psd = spectrum(folder / "buffer.dat")
     signal_f, signal = response(folder / "signal.dat")
     impedance_f, impedance = response(folder / "impedance.dat")
     if not np.array_equal(signal_f, impedance_f):
-        sys.exit("the two AC sweeps do not share one frequency grid")
+        raise RuntimeError("the two AC sweeps do not share one frequency grid")
     current_psd = integrator_current(frequency, output_psd, at_frequency(impedance_f, impedance, frequency))
     gm, capacitance = in_band_load(signal, impedance, impedance_f)
+    return NoiseRun(frequency, current_psd, vrst_f, vrst_psd, buffer_f, buffer_psd, gm, capacitance)
+
+
+def main():
+    header, netlist, folder = spice.corner_files()
+    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    try:
+        run = simulate(header, netlist, folder)
+    except RuntimeError as error:
+        sys.exit(str(error))
+    gm, capacitance = run.gm, run.capacitance
 
     print("note: figures are .noise estimates folded by the model; they exclude the electrode's own thermal noise")
     print(f"signal_gm_us = {gm * 1e6:.4g}")
     print(f"ci_record_pf = {capacitance * 1e12:.4g}")
     figures = {}
     for mode in ("record", "fast"):
-        total, lfp, parts, gain = mode_figures(mode, frequency, current_psd, vrst_f, vrst_psd, buffer_f, buffer_psd,
-                                               gm, capacitance, kelvin)
+        total, lfp, parts, gain = mode_figures(mode, *run, kelvin)
         figures[mode] = (total, lfp)
         print(f"{mode}_int_gain = {gain:.4g}")
         for name, value in parts.items():

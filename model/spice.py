@@ -47,3 +47,30 @@ def cpu_seconds():
     """CPU time of every simulation that this process started."""
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     return used.ru_utime + used.ru_stime
+
+
+def expand(text, root=ROOT):
+    """Deck text with every `.include $ROOT/...` inlined and $ROOT spelled out, as signoff reads a deck."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/"):
+            path = Path(root) / words[1][len("$ROOT/"):]
+            if not path.exists():
+                raise RuntimeError(f"{path} is missing")
+            lines.append(expand(path.read_text(), root))
+        else:
+            lines.append(line.replace("$ROOT", str(root)))
+    return "\n".join(lines)
+
+
+def bench_text(path, header, netlist):
+    """A project deck at the corner: the corner header first, then the cells and the deck, and the corner's
+    .params once more at the end, because the last .param wins over the deck's own defaults."""
+    path = ROOT / path
+    title, body = path.read_text().split("\n", 1)
+    corner = Path(header).read_text()
+    parameters = [line for line in corner.splitlines() if line.lower().startswith(".param")]
+    if not parameters:
+        raise RuntimeError(f"{header} sets no .param, so it is not a corner header")
+    return "\n".join([title, corner, f".include {netlist}", expand(body), *parameters, ".end", ""])

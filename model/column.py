@@ -1,0 +1,279 @@
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import noise, spice
+from model.timing import CHANNELS, HALF_PERIOD_S, MODES
+
+STEP_V = 5e-3
+THD_VPP = 5e-3
+THD_TONE_HZ = 1e3
+THD_PERIODS = 25
+HARMONICS = range(2, 6)
+PROBE_HZ = 1e4
+SPREAD_SEED = 11
+SPREAD_PIXELS = 16
+FIT_DEGREE = 4
+SAMPLES_BEFORE_STEP = 1
+SAMPLES_AFTER_STEP = 2
+
+
+# READERS
+
+def pixel_transfer(path):
+    """Gate offset from VB (V) and current into INT (A) of the selected pixel, from its DC sweep."""
+    data = noise.read_table(path, 2)
+    if len(data) < FIT_DEGREE + 2 or np.any(np.diff(data[:, 0]) <= 0):
+        raise RuntimeError(f"{path} is not a rising sweep of enough points")
+    return data[:, 0], data[:, 1]
+
+
+def gate_share(path):
+    """Gate voltage per volt at the electrode node, at the probe frequency of the input AC run."""
+    data = noise.read_table(path, 6)
+    gate, electrode = complex(data[0, 1], data[0, 2]), complex(data[0, 4], data[0, 5])
+    if abs(electrode) == 0:
+        raise RuntimeError(f"{path}: the electrode node carries no signal")
+    share = gate / electrode
+    if not 0.5 < share.real < 1.0:
+        raise RuntimeError(f"{path}: gate share {share:.4g} is not a capacitive divider")
+    return abs(share)
+
+
+def capacitance(path, frequency=PROBE_HZ):
+    """Capacitance on INT from one AC point of v(INT, VRST) for a 1 A probe current."""
+    data = noise.read_table(path, 3)
+    if abs(data[0, 0] - frequency) > 1e-6 * frequency:
+        raise RuntimeError(f"{path} is at {data[0, 0]:.4g} Hz, not {frequency:.4g} Hz")
+    admittance = 1 / complex(data[0, 1], data[0, 2])
+    if admittance.imag <= 0:
+        raise RuntimeError(f"{path}: INT does not look capacitive ({admittance:.4g} S)")
+    return admittance.imag / (2 * np.pi * frequency)
+
+
+def buffer_transfer(path):
+    """Input offset from VRST and output voltage of the hold buffer, from its DC sweep."""
+    data = noise.read_table(path, 4)
+    if len(data) < FIT_DEGREE + 2 or np.any(np.diff(data[:, 0]) <= 0):
+        raise RuntimeError(f"{path} is not a rising sweep of enough points")
+    return data[:, 0], data[:, 1]
+
+
+def spread_transconductance(path, pixels=SPREAD_PIXELS):
+    """Transconductance of each pixel from the three-point gate sweep of the mismatch run."""
+    data = noise.read_table(path, 2 * pixels)
+    if data.shape[0] != 3:
+        raise RuntimeError(f"{path} has {data.shape[0]} sweep points, not 3")
+    gate = data[:, 0]
+    currents = data[:, 1::2]
+    return np.abs(currents[2] - currents[0]) / (gate[2] - gate[0])
+
+
+# EQUATIONS
+
+def fit(x, y, degree=FIT_DEGREE):
+    """Polynomial of a measured transfer around its origin."""
+    return np.polynomial.Polynomial.fit(x, y, degree).convert()
+
+
+def memory(open_f, sample_f):
+    """Share of a hold capacitor's previous value that stays after it joins the floating INT."""
+    if not 0 < open_f < sample_f:
+        raise RuntimeError(f"the hold capacitor adds nothing to INT ({open_f:.4g} F open, {sample_f:.4g} F sampling)")
+    return (sample_f - open_f) / sample_f
+
+
+def integrated(current, window, capacitance_f):
+    """INT voltage above VRST after a constant current over the window."""
+    return current * window / capacitance_f
+
+
+def held(values, share):
+    """Hold voltages above VRST after each sample of a sequence of INT values, from the reset level."""
+    level, levels = 0.0, []
+    for value in values:
+        level = share * level + (1 - share) * value
+        levels.append(level)
+    return np.array(levels)
+
+
+def step_gain(current, buffer, share_gate, window, capacitance_f, share, step=STEP_V,
+              before=SAMPLES_BEFORE_STEP, after=SAMPLES_AFTER_STEP):
+    """Gain of the record deck's reading: the output one sample after reset against the output after two
+    more samples of the stepped input. The gate falls with the electrode node, as in the column's decks."""
+    bias = integrated(current(0.0), window, capacitance_f)
+    stepped = integrated(current(-share_gate * step), window, capacitance_f)
+    levels = held([bias] * before + [stepped] * after, share)
+    return abs(buffer(levels[-1]) - buffer(levels[before - 1])) / step
+
+
+def small_signal_gain(share_gate, transconductance, window, capacitance_f, buffer_gain):
+    """(C1 / (C1 + CG)) gm Ti / Ci times the buffer gain, for a held level that has settled."""
+    return share_gate * transconductance * window / capacitance_f * buffer_gain
+
+
+def sampled_tone(current, buffer, amplitude, window, capacitance_f, share, rate, tone=THD_TONE_HZ,
+                 periods=THD_PERIODS, points=64):
+    """Held output of a gate tone, each sample the window's average of the pixel's measured transfer."""
+    count = int(round(periods * rate / tone))
+    starts = np.arange(count) / rate
+    offsets = np.linspace(0, window, points)
+    gate = amplitude * np.sin(2 * np.pi * tone * (starts[:, None] + offsets[None, :]))
+    charge = np.trapezoid(current(gate), offsets, axis=1)
+    levels = held(charge / capacitance_f, share)
+    return buffer(levels)
+
+
+def harmonic_distortion_db(samples, periods=THD_PERIODS, harmonics=HARMONICS):
+    """THD of a coherent record that holds a whole number of tone periods."""
+    samples = np.asarray(samples, float)
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean()))
+    if max(harmonics) * periods >= len(spectrum):
+        raise RuntimeError("the record is too short for the harmonics asked")
+    fundamental = spectrum[periods]
+    if fundamental <= 0:
+        raise RuntimeError("the record holds no tone")
+    distortion = np.sqrt(sum(spectrum[k * periods] ** 2 for k in harmonics))
+    return 20 * np.log10(distortion / fundamental)
+
+
+def agreement_db(model_db, transistor_db):
+    """Magnitude of the model's gain minus the transistors' gain."""
+    return abs(model_db - transistor_db)
+
+
+def spread(values):
+    """Relative sigma of a set of samples."""
+    values = np.asarray(values, float)
+    if len(values) < 2 or np.any(values <= 0):
+        raise RuntimeError("a spread needs at least two positive samples")
+    return float(np.std(values, ddof=1) / np.mean(values))
+
+
+def mismatch_header(text, seed=SPREAD_SEED):
+    """The corner header with its MOS sections swapped for their mismatch sections and a fixed seed."""
+    swapped, count = re.subn(r"^(\.lib\s+\S+cornerMOS(?:lv|hv)\.lib\s+mos_[a-z]+)\s*$", r"\1_mismatch", text,
+                             flags=re.MULTILINE | re.IGNORECASE)
+    if count != 2:
+        raise RuntimeError(f"the corner header has {count} MOS sections, not 2")
+    swapped, count = re.subn(r"\bseed=\d+", f"seed={seed}", swapped)
+    if count != 1:
+        raise RuntimeError("the corner header sets no seed")
+    return swapped
+
+
+# BLOCK SIMULATIONS
+
+def simulate_blocks(header, netlist, folder):
+    runs = {
+        "model_pixel": ("benches/model/pixel.sp", header, ("pixel_transfer.dat", "pixel_input.dat")),
+        "model_integrator": ("benches/model/integrator.sp", header,
+                             tuple(f"{mode}_{state}.dat" for mode in MODES for state in ("integrate", "open", "sample"))
+                             + ("buffer_transfer.dat",)),
+    }
+    spread_header = folder / "spread_header.spice"
+    spread_header.write_text(mismatch_header(Path(header).read_text()))
+    runs["model_spread"] = ("benches/model/spread.sp", spread_header, ("spread.dat",))
+    for name, (deck, corner, written) in runs.items():
+        spice.run(folder, name, spice.bench_text(deck, corner, netlist), written)
+
+
+def transistor_gain(header, netlist, folder):
+    """Record gain of the whole column of transistors from the record deck's 5 mV step."""
+    log = spice.run(folder, "model_record", spice.bench_text("benches/model/record.sp", header, netlist))
+    match = re.search(r"^record_db\s*=\s*(\S+)", log, re.MULTILINE)
+    if not match:
+        raise RuntimeError("the record deck printed no record_db")
+    return float(match.group(1))
+
+
+# MODEL
+
+def parameters(folder):
+    gate, current = pixel_transfer(folder / "pixel_transfer.dat")
+    buffer_in, buffer_out = buffer_transfer(folder / "buffer_transfer.dat")
+    pixel, buffer = fit(gate, current), fit(buffer_in, buffer_out)
+    found = {
+        "gate_share": gate_share(folder / "pixel_input.dat"),
+        "gm_s": -float(pixel.deriv()(0.0)),
+        "buffer_gain": float(buffer.deriv()(0.0)),
+        "pixel_polynomial": list(pixel.coef),
+        "buffer_polynomial": list(buffer.coef),
+        "gm_spread": spread(spread_transconductance(folder / "spread.dat")),
+    }
+    for mode in MODES:
+        open_f = capacitance(folder / f"{mode}_open.dat")
+        found[f"{mode}_ci_f"] = capacitance(folder / f"{mode}_integrate.dat")
+        found[f"{mode}_memory"] = memory(open_f, capacitance(folder / f"{mode}_sample.dat"))
+        found[f"{mode}_hold_f"] = capacitance(folder / f"{mode}_sample.dat") - open_f
+    return found
+
+
+def gains(found):
+    pixel = np.polynomial.Polynomial(found["pixel_polynomial"])
+    buffer = np.polynomial.Polynomial(found["buffer_polynomial"])
+    figures = {}
+    for mode, timing in MODES.items():
+        figures[f"{mode}_gain_db"] = 20 * np.log10(small_signal_gain(
+            found["gate_share"], found["gm_s"], timing["integration_s"], found[f"{mode}_ci_f"], found["buffer_gain"]))
+    figures["fast_delta_db"] = abs(figures["fast_gain_db"] - figures["record_gain_db"])
+    record = MODES["record"]
+    figures["step_gain_db"] = 20 * np.log10(step_gain(
+        pixel, buffer, found["gate_share"], record["integration_s"], found["record_ci_f"], found["record_memory"]))
+    tone = sampled_tone(pixel, buffer, found["gate_share"] * THD_VPP / 2, record["integration_s"], found["record_ci_f"],
+                        found["record_memory"], record["rate_hz"])
+    figures["thd_db"] = harmonic_distortion_db(tone)
+    figures["channel_spread_db"] = 20 * np.log10(1 + 3 * found["gm_spread"])
+    return figures
+
+
+def main():
+    try:
+        header, netlist, folder = spice.corner_files()
+        kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+        simulate_blocks(header, netlist, folder)
+        found = parameters(folder)
+        figures = gains(found)
+        data = noise.simulate(header, netlist, folder)
+        measured = transistor_gain(header, netlist, folder)
+    except (RuntimeError, KeyError, ValueError) as error:
+        sys.exit(f"model: {error}")
+
+    print("note: model figures from block simulations of the schematic with the extracted core at this corner")
+    print(f"gate_share = {found['gate_share']:.4f}")
+    print(f"gm_us = {found['gm_s'] * 1e6:.4g}")
+    print(f"gm_spread = {found['gm_spread']:.4g}")
+    print(f"channel_spread_db = {figures['channel_spread_db']:.4g}")
+    print(f"buffer_gain = {found['buffer_gain']:.4f}")
+    for mode in MODES:
+        print(f"{mode}_ci_pf = {found[f'{mode}_ci_f'] * 1e12:.4g}")
+        print(f"{mode}_memory = {found[f'{mode}_memory']:.4f}")
+    print(f"ci_ratio = {found['record_ci_f'] / found['fast_ci_f']:.4f}")
+    print(f"hold_pf = {found['record_hold_f'] * 1e12:.4g}")
+    for name in ("record_gain_db", "fast_gain_db", "fast_delta_db", "step_gain_db", "thd_db"):
+        print(f"{name} = {figures[name]:.4g}")
+
+    noise_figures = {}
+    for mode in MODES:
+        total, lfp, parts, _ = noise.mode_figures(mode, *data, kelvin, ci=found[f"{mode}_ci_f"],
+                                                  hold=found[f"{mode}_hold_f"])
+        noise_figures[mode] = {"total": total, "lfp": lfp, "parts": parts}
+        for name, value in parts.items():
+            print(f"{mode}_{name}_uvrms = {value * 1e6:.4g}")
+        print(f"{mode}_noise_uvrms = {total * 1e6:.4g}")
+    print(f"lfp_noise_uvrms = {noise_figures['record']['lfp'] * 1e6:.4g}")
+
+    print(f"transistor_gain_db = {measured:.4g}")
+    print(f"gain_error_db = {agreement_db(figures['step_gain_db'], measured):.4g}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
+    (folder / "model_parameters.json").write_text(json.dumps(
+        {"corner": os.environ.get("SIGNOFF_CORNER", ""), "parameters": found, "figures": figures,
+         "transistor_gain_db": measured, "noise": noise_figures, "kelvin": kelvin}, indent=1, default=float))
+
+
+if __name__ == "__main__":
+    main()
