@@ -7,7 +7,7 @@ module sequencer_tb;
     localparam real SAMPLE_BEFORE = 1.0;    // ns ahead of each edge
     localparam int  SEED = 20261222;
     localparam int  MODE_CHANGES = 60;
-    localparam int  RESETS = 8;
+    localparam int  RESETS = 12;
     localparam int  REPORTED = 10;          // mismatches printed in full
 
     // Stimulus is applied at fixed fractions of a half period, well away from
@@ -67,7 +67,7 @@ module sequencer_tb;
 
     // COVERAGE
     int frames_record, frames_fast, changes_to_fast, changes_to_record;
-    int resets_in_record, resets_in_fast, toggles_near_frame_end;
+    int resets_in_record, resets_in_fast, resets_while_starting, toggles_near_frame_end;
 
     task automatic add_frame(bit fast, bit previous_fast);
         bit change;
@@ -109,6 +109,7 @@ module sequencer_tb;
     task automatic model_assert;
         if (running && frame_fast) resets_in_fast++;
         if (running && !frame_fast) resets_in_record++;
+        if (released && !running) resets_while_starting++;
         running  = 0;
         released = 0;
         armed    = 0;
@@ -210,7 +211,6 @@ module sequencer_tb;
                 hold_reset = 1;
                 release_at = half_period + draw(0, 12);
                 resets_done++;
-                next_reset = half_period + draw(300, 1500);
             end
             if (hold_reset && half_period == release_at) begin
                 #(AT_RELEASE - elapsed);
@@ -219,6 +219,8 @@ module sequencer_tb;
                 model_release();
                 last_event = half_period;
                 hold_reset = 0;
+                if (draw(0, 3) == 0) next_reset = half_period + draw(1, 3);
+                else next_reset = half_period + draw(300, 1500);
             end
         end
 
@@ -226,8 +228,8 @@ module sequencer_tb;
         $display("checks = %0d", checks);
         $display("mismatches = %0d", mismatches);
         $display("glitches = %0d", glitches);
-        $display("frames record %0d fast %0d, changes to fast %0d to record %0d, resets in record %0d in fast %0d, toggles near a frame end %0d",
-                 frames_record, frames_fast, changes_to_fast, changes_to_record, resets_in_record, resets_in_fast, toggles_near_frame_end);
+        $display("frames record %0d fast %0d, changes to fast %0d to record %0d, resets in record %0d in fast %0d before the first slot %0d, toggles near a frame end %0d",
+                 frames_record, frames_fast, changes_to_fast, changes_to_record, resets_in_record, resets_in_fast, resets_while_starting, toggles_near_frame_end);
         $display("coverage_holes = %0d", coverage_holes());
         $display("failures = %0d", mismatches + glitches + coverage_holes());
         $finish;
@@ -235,7 +237,8 @@ module sequencer_tb;
 
     function automatic int coverage_holes;
         return (frames_record == 0) + (frames_fast == 0) + (changes_to_fast == 0) + (changes_to_record == 0) +
-               (resets_in_record == 0) + (resets_in_fast == 0) + (toggles_near_frame_end == 0);
+               (resets_in_record == 0) + (resets_in_fast == 0) + (resets_while_starting == 0) +
+               (toggles_near_frame_end == 0);
     endfunction
 
 endmodule
