@@ -34,6 +34,9 @@ module sequencer_tb;
     bit          frame_fast;                 // mode of the frame now running
     bit          synced_last, synced_before; // MODE at the last two rising edges
 
+    // The sample phase of pixel 1's slot belongs to pixel 8, so in a mode
+    // change it keeps the mode that pixel 8 integrated in. FRAME is high for
+    // the whole of pixel 1's slot.
     function automatic logic [15:0] table_vector(int pixel, int h, bit fast, bit previous_fast, bit change);
         int   sample_length, reset_length, window_start;
         logic strobe, frame, half_park, ci_rst_n, int_on;

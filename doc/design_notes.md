@@ -249,3 +249,53 @@ noise plot, on the noise deck of the schematic with the extracted core, 2026-12-
   (the first column's worst was -67.8 dB, at tt) and to a flat -65.3 to -65.7 dB over slots and corners (from -68.1 dB at tt before the
   merge). Both stay inside the -60 dB rows; the path was not traced in this pass.
 
+
+## Sequencer verification
+
+The sequencer has a self-checking testbench and a reset test in Icarus 13, run by `python3 -m sim.sequencer_bench`,
+which compiles both with the RTL from source in its run folder and prints failures and unknown_after_reset
+(rows sequencer_bench and sequencer_reset, each at most 0). Both drive the one-vector wrapper that d_cosim runs.
+
+The testbench's reference model decodes one whole frame at a time from the timing table of the column
+architecture into a queue of output vectors, one per half period, and all sixteen outputs are compared just
+before every clock edge. An output that moves away from a clock edge or the assertion of RST_N counts as a
+failure, and so does an empty coverage bin (record and fast frames, changes both ways, resets in either mode and
+during the release, MODE toggles near a frame end). With its fixed seed the run makes 60 MODE toggles at random
+half periods, a quarter of them 0 to 5 half periods before a frame ends so that the synchronizer's boundary is
+reached, and 12 RST_N pulses held for up to 12 half periods, three of them before the first slot. It checks
+8498 half periods in about 0.3 s of CPU. The reset test holds RST_N low from time zero with the clock running and
+MODE high, releases it, changes mode, resets again mid-frame, and checks every output bit for X or Z 1 ps after
+each change and before every edge (973 checks).
+
+Where the table leaves a choice, the model reads it as follows, and the RTL agrees:
+- The first slot starts on the clock edge after the second rising edge that follows the release of RST_N. The
+  first frame after reset is a record frame, as the all-zero reset state is, so a MODE that is high at release
+  is a mode change at the next frame start.
+- MODE passes two rising-edge flops, so a frame takes the MODE that was present at the second-last rising edge
+  before it starts.
+- The sample phase at the start of pixel 1's slot belongs to pixel 8, so in a change frame it keeps pixel 8's
+  mode (2 h after record, 1 h after fast). The 4 h reset follows, with HALF/PARK moving after 2 h, so a change
+  slot lasts 14 h from record to fast and 21 h from fast to record.
+- After reset the first slot samples channel 8 from the reset Ci.
+- FRAME is high for the whole of pixel 1's slot, as the README's port table gives it. The port table of the
+  architecture says "high while channel 1 integrates", which would move its rising edge 4 h later (2 h in fast
+  mode). We kept the slot, because it marks the frame start at which a mode change takes effect and the benches
+  time their reads from its rising edge. This is the one place where the RTL differs from a literal reading of
+  the architecture.
+
+The landed RTL gave failures = 0 and unknown_after_reset = 0 (`signoff sim signoff/column.toml sequencer
+--corner tt`, 2026-12-22, RTL in Icarus). Slips made in copies of the RTL were all caught by the same bench:
+
+| slip in a copy of the RTL | failures |
+|---|---|
+| INT closes 1 h after the reset opens (the planted fault late_integration_start) | 540 |
+| HALF/PARK moves 1 h into the stretched reset instead of 2 h | 29 |
+| the change slot's sample phase takes the new mode | 87 |
+| stretched reset of 3 h | 1867 |
+| MODE through one flop, or through three | 1376, 1075 |
+| RST_N through one flop | 3293 |
+| binary slot code | 6104 |
+| sample of the current pixel instead of the previous one | 841 |
+| falling-edge half of the output flops on the rising edge | 8363 |
+
+An output flop without its asynchronous reset gave unknown_after_reset = 16 in the reset test.
