@@ -127,7 +127,7 @@ signoff/integrator_core.toml):
 |---|---|
 | `signoff` | the project's sign-off; only its last line SIGNOFF PASS is signed off (SIGNOFF OPEN means every miss is on signoff/pending) |
 | ngspice 45 with XSPICE d_cosim | every bench |
-| Icarus Verilog 13 | the sequencer in d_cosim |
+| Icarus Verilog 13 | the sequencer in d_cosim, its testbench and its reset test |
 | IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2) | device models, cap_cmim, rppd, rhigh, cparasitic, Rparasitic |
 | Python 3 with numpy, scipy, matplotlib, pytest, gdstk | noise folding, measurements, plots, the core's layout, tests |
 | KLayout, Magic and Netgen (through `signoff`) | DRC, extraction and LVS of the drawn core |
@@ -139,10 +139,11 @@ signoff/integrator_core.toml):
 | cells/ | one block a file: pixel, wire_cascode, integrator_core, hold_buffer, out_int_buffer, bias_gen, select_driver, phase_driver; column.spice is the top that the benches include |
 | layout/ | the gdstk script of the drawn integrator core (`make layout`, GDS under build/gds) and its plot |
 | rtl/ | the sequencer and its one-vector wrapper for d_cosim |
+| tb/ | the sequencer's self-checking testbench and its reset test (`python3 -m sim.sequencer_bench`) |
 | benches/ | ngspice decks: column, gain, crosstalk, hpf, buffer, noise, headroom, far_channel, power_up, out_int, vrst_settling, core_fast_match |
 | model/ | noise folding through the integration and the sampling, the far-channel tone fit, plots |
 | sizing/ | the gm/ID sweep (`make gmid`, written under build/gmid) |
-| sim/ | writes a bench deck that plain ngspice runs at one corner (`make sim`), the crossing corners (`make crossings`), the CPU time report and the results table above |
+| sim/ | writes a bench deck that plain ngspice runs at one corner (`make sim`), the crossing corners (`make crossings`), the sequencer bench, the CPU time report and the results table above |
 | signoff/ | the sign-off configurations of the column and of the drawn core, the locked limits and the list of open items |
 | tests/ | pytest tests of the project's Python, and the planted faults under tests/faults |
 | doc/ | design review table, design notes |

@@ -277,9 +277,9 @@ Where the table leaves a choice, the model reads it as follows, and the RTL agre
   mode (2 h after record, 1 h after fast). The 4 h reset follows, with HALF/PARK moving after 2 h, so a change
   slot lasts 14 h from record to fast and 21 h from fast to record.
 - After reset the first slot samples channel 8 from the reset Ci.
-- FRAME is high for the whole of pixel 1's slot, as the README's port table gives it. The port table of the
-  architecture says "high while channel 1 integrates", which would move its rising edge 4 h later (2 h in fast
-  mode). We kept the slot, because it marks the frame start at which a mode change takes effect and the benches
+- FRAME is high for the whole of pixel 1's slot, as the project's own port table gives it. The Ports section of
+  the column architecture says "high while channel 1 integrates", which would move its rising edge 4 h later
+  (2 h in fast mode). We kept the slot, because it marks the frame start at which a mode change takes effect and the benches
   time their reads from its rising edge. This is the one place where the RTL differs from a literal reading of
   the architecture.
 
