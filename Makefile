@@ -8,7 +8,7 @@ ROOT := $(CURDIR)
 
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all rtl gmid layout sim test clean crossings
+.PHONY: all rtl gmid layout sim test clean crossings records
 
 all: rtl layout
 
@@ -75,3 +75,9 @@ crossings: rtl layout $(PYTHON)
 	    >> build/crossings/record.txt 2>&1 || echo "$$bench $$corner: run failed" >> build/crossings/record.txt; \
 	done; done
 	grep -v '^Not a sign-off' build/crossings/record.txt
+
+# LONG RECORDS
+# One-second noise records, the full-scale sweep and THD over amplitude from the model parameters that
+# the model bench of the last sign-off run left at each corner. Run outside CI.
+records: $(PYTHON)
+	$(PYTHON) -m model.records build/signoff/column/spec/model build/records doc/noise_spectrum.png

@@ -18,8 +18,10 @@ PROBE_HZ = 1e4
 SPREAD_SEED = 11
 SPREAD_PIXELS = 16
 FIT_DEGREE = 4
-SAMPLES_BEFORE_STEP = 1
+SAMPLES_BEFORE_STEP = 2
 SAMPLES_AFTER_STEP = 2
+SPECTRUM_LOW_HZ = 0.5
+SPECTRUM_POINTS = 300
 
 
 # READERS
@@ -103,8 +105,8 @@ def held(values, share):
 
 def step_gain(current, buffer, share_gate, window, capacitance_f, share, step=STEP_V,
               before=SAMPLES_BEFORE_STEP, after=SAMPLES_AFTER_STEP):
-    """Gain of the record deck's reading: the output one sample after reset against the output after two
-    more samples of the stepped input. The gate falls with the electrode node, as in the column's decks."""
+    """Gain of the record deck's reading: the output after two samples from reset against the output after
+    two more samples of the stepped input. The gate falls with the electrode node, as in the column's decks."""
     bias = integrated(current(0.0), window, capacitance_f)
     stepped = integrated(current(-share_gate * step), window, capacitance_f)
     levels = held([bias] * before + [stepped] * after, share)
@@ -270,9 +272,14 @@ def main():
     print(f"transistor_gain_db = {measured:.4g}")
     print(f"gain_error_db = {agreement_db(figures['step_gain_db'], measured):.4g}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
+    spectra = {}
+    for mode, timing in MODES.items():
+        grid = np.geomspace(SPECTRUM_LOW_HZ, 0.999 * timing["rate_hz"] / 2, SPECTRUM_POINTS)
+        spectra[mode] = {"frequency_hz": list(grid), "psd_v2_per_hz": list(noise.input_spectrum(
+            mode, grid, *data, kelvin, ci=found[f"{mode}_ci_f"], hold=found[f"{mode}_hold_f"]))}
     (folder / "model_parameters.json").write_text(json.dumps(
         {"corner": os.environ.get("SIGNOFF_CORNER", ""), "parameters": found, "figures": figures,
-         "transistor_gain_db": measured, "noise": noise_figures, "kelvin": kelvin}, indent=1, default=float))
+         "transistor_gain_db": measured, "noise": noise_figures, "spectra": spectra}, indent=1, default=float))
 
 
 if __name__ == "__main__":

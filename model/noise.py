@@ -116,6 +116,20 @@ def mode_figures(mode, frequency, current_psd, vrst_f, vrst_psd, buffer_f, buffe
     return total, lfp, parts, gain
 
 
+def input_spectrum(mode, grid, frequency, current_psd, vrst_f, vrst_psd, buffer_f, buffer_psd, gm, capacitance, kelvin,
+                   ci=None, hold=None):
+    """One-sided PSD (V^2/Hz) of the sampled output of one mode, referred to the input, on grid (below half
+    the sample rate). Its integral over a band gives the band figures of mode_figures."""
+    timing = MODES[mode]
+    window, rate = timing["integration_s"], timing["rate_hz"]
+    ci = capacitance * timing["ci_share"] if ci is None else ci
+    hold = timing["hold_f"] if hold is None else hold
+    gain = gm * window / ci
+    sampled_white = (folding.ktc(ci, kelvin) + folding.ktc(hold * ci / (hold + ci), kelvin)) / (rate / 2)
+    voltages = folding.folded_psd(vrst_f, vrst_psd, 0.0, rate, grid) + folding.folded_psd(buffer_f, buffer_psd, 0.0, rate, grid)
+    return folding.folded_psd(frequency, current_psd / gm ** 2, window, rate, grid) + (voltages + sampled_white) / gain ** 2
+
+
 class NoiseRun(NamedTuple):
     frequency: np.ndarray
     current_psd: np.ndarray

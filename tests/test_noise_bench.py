@@ -125,3 +125,15 @@ def test_corner_header_follows_the_deck_defaults():
     text = spice.deck_text("noise", "head.spice", "cells.spice", ".param vdd=1.2 vddp=1.8\nvdd vdd 0 {vdd}", "run")
     assert text.index(".param vdd=1.2") < text.index(".include head.spice") < text.index(".control")
     assert text.index(".include cells.spice") < text.index(".param vdd=1.2")
+
+
+def test_input_spectrum_integrates_to_the_band_figure():
+    grid = np.geomspace(0.1, 2e8, 2000)
+    flat = np.full_like(grid, 1e-18)
+    run = (grid, flat * 1e-12, grid, flat * 4, grid, flat, 60e-6, 15e-12)
+    total = noise.mode_figures("record", *run, 300)[0]
+    band = np.geomspace(*noise.AP_BAND, 4000)
+    spectrum = noise.input_spectrum("record", band, *run, 300)
+    assert np.sqrt(np.trapezoid(spectrum, band)) == pytest.approx(total, rel=1e-3)
+    fast = noise.input_spectrum("fast", band, *run, 300)
+    assert not np.allclose(fast, spectrum, rtol=1e-3, atol=0)
