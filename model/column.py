@@ -17,6 +17,7 @@ HARMONICS = range(2, 6)
 PROBE_HZ = 1e4
 SPREAD_SEED = 11
 SPREAD_PIXELS = 16
+POWER_GROUPS = ("pixel_w", "bias_pixel_rail_w", "bias_base_rail_w", "buffers_w")
 FIT_DEGREE = 4
 SAMPLES_BEFORE_STEP = 2
 SAMPLES_AFTER_STEP = 2
@@ -63,6 +64,23 @@ def buffer_transfer(path):
     if len(data) < FIT_DEGREE + 2 or np.any(np.diff(data[:, 0]) <= 0):
         raise RuntimeError(f"{path} is not a rising sweep of enough points")
     return data[:, 0], data[:, 1]
+
+
+def supply_power(path):
+    """Static power of each block group (W) from the integrator deck's operating point."""
+    path = Path(path)
+    if not path.exists():
+        raise RuntimeError(f"{path} is missing: the simulation did not write it")
+    found = dict(re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", path.read_text(), re.MULTILINE))
+    power = {}
+    for name in POWER_GROUPS:
+        try:
+            power[name] = float(found[name])
+        except (KeyError, ValueError):
+            raise RuntimeError(f"{path} has no number for {name}") from None
+        if not 0 < power[name] < 1e-3:
+            raise RuntimeError(f"{path}: {name} = {power[name]:.4g} W is not a block's static power")
+    return power
 
 
 def spread_transconductance(path, pixels=SPREAD_PIXELS):
@@ -175,7 +193,7 @@ def simulate_blocks(header, netlist, folder):
         "model_pixel": ("benches/model/pixel.sp", header, ("pixel_transfer.dat", "pixel_input.dat")),
         "model_integrator": ("benches/model/integrator.sp", header,
                              tuple(f"{mode}_{state}.dat" for mode in MODES for state in ("integrate", "open", "sample"))
-                             + ("buffer_transfer.dat",)),
+                             + ("buffer_transfer.dat", "supply_power.txt")),
     }
     spread_header = folder / "spread_header.spice"
     spread_header.write_text(mismatch_header(Path(header).read_text()))
@@ -206,6 +224,7 @@ def parameters(folder):
         "pixel_polynomial": list(pixel.coef),
         "buffer_polynomial": list(buffer.coef),
         "gm_spread": spread(spread_transconductance(folder / "spread.dat")),
+        "power_w": supply_power(folder / "supply_power.txt"),
     }
     for mode in MODES:
         open_f = capacitance(folder / f"{mode}_open.dat")
@@ -256,6 +275,10 @@ def main():
         print(f"{mode}_memory = {found[f'{mode}_memory']:.4f}")
     print(f"ci_ratio = {found['record_ci_f'] / found['fast_ci_f']:.4f}")
     print(f"hold_pf = {found['record_hold_f'] * 1e12:.4g}")
+    power = found["power_w"]
+    print(f"pixels_power_uw = {CHANNELS * power['pixel_w'] * 1e6:.4g}")
+    print(f"bias_power_uw = {(power['bias_pixel_rail_w'] + power['bias_base_rail_w']) * 1e6:.4g}")
+    print(f"buffers_power_uw = {power['buffers_w'] * 1e6:.4g}")
     for name in ("record_gain_db", "fast_gain_db", "fast_delta_db", "step_gain_db", "thd_db"):
         print(f"{name} = {figures[name]:.4g}")
 

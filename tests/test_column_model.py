@@ -116,3 +116,16 @@ def test_mismatch_header_swaps_both_mos_sections_and_fixes_the_seed():
     assert "cap_wcs\n" in swapped and "seed=11 " in swapped
     with pytest.raises(RuntimeError):
         column.mismatch_header(".lib /k/cornerCAP.lib cap_wcs\n.option seed=1\n")
+
+
+def test_supply_power_reads_each_group(tmp_path):
+    table = tmp_path / "supply_power.txt"
+    table.write_text("pixel_w = 7.1e-06\nbias_pixel_rail_w = 1.6e-05\nbias_base_rail_w = 2.2e-05\nbuffers_w = 2.8e-05\n")
+    assert column.supply_power(table) == {"pixel_w": 7.1e-6, "bias_pixel_rail_w": 1.6e-5,
+                                          "bias_base_rail_w": 2.2e-5, "buffers_w": 2.8e-5}
+    table.write_text("pixel_w = -7.1e-06\nbias_pixel_rail_w = 1.6e-05\nbias_base_rail_w = 2.2e-05\nbuffers_w = 2.8e-05\n")
+    with pytest.raises(RuntimeError):
+        column.supply_power(table)
+    table.write_text("pixel_w = 7.1e-06\n")
+    with pytest.raises(RuntimeError, match="bias_pixel_rail_w"):
+        column.supply_power(table)

@@ -5,13 +5,19 @@
 vdd vdd 0 {vdd}
 vddp vddp 0 {vddp}
 vdump vdump 0 {vdd}
-iref vdd iref 2u
-rref vdd iref 100meg
+iref vdd_bias iref 2u
+rref vdd_bias iref 100meg
+
+* SUPPLY PROBES
+vpixel_supply vddp vddp_pixel 0
+vbias_pixel_supply vddp vddp_bias 0
+vbias_supply vdd vdd_bias 0
+vbuffer_supply vdd vdd_buffer 0
 
 * PIXEL AND SHANK WIRE
 * The selected pixel keeps the cascode at its working current. Its input sits on a quiet node.
 rin e 0 1meg
-xrail vddp vddp_shank Rparasitic r=4.4
+xrail vddp_pixel vddp_shank Rparasitic r=4.4
 xtap vddp_shank vddp1 Rparasitic r=0.5
 xpix e wire_far vb vpr vc2 vdd 0 vddp1 vdump pixel
 xwire_far wire_far 0 cparasitic c=2p
@@ -21,23 +27,23 @@ xvb_line vb 0 cparasitic c=2p
 xvc2_line vc2 0 cparasitic c=2p
 
 * BASE
-xbias iref vdd vb vpr vc2 vcg vsnk vsf vrst vrst vdmp vbp vddp vdd 0 bias_gen
+xbias iref vdd vb vpr vc2 vcg vsnk vsf vrst vrst vdmp vbp vddp_bias vdd_bias 0 bias_gen
 xcas wire int vdmp vcg vsnk vsf int_on int_on_n dmp_on dmp_on_n vdd 0 wire_cascode
 xcore int vrst ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 0 vdd half_on half_on_n park_on park_on_n
 + 0 0 0 smp_on4 0 0 0 0 vdd vdd vdd smp_on_n4 vdd vdd vdd vdd vdd 0 integrator_core
-xout_int int out_int out_int vbp vdd 0 out_int_buffer
+xout_int int out_int out_int vbp vdd_buffer 0 out_int_buffer
 cout_int out_int 0 2p
 rout_int out_int 0 10meg
 
 * HOLD BUFFERS
-xbuf1 ch1 out1 out1 vbp vdd 0 hold_buffer
-xbuf2 ch2 out2 out2 vbp vdd 0 hold_buffer
-xbuf3 ch3 out3 out3 vbp vdd 0 hold_buffer
-xbuf4 ch4 out4 out4 vbp vdd 0 hold_buffer
-xbuf5 ch5 out5 out5 vbp vdd 0 hold_buffer
-xbuf6 ch6 out6 out6 vbp vdd 0 hold_buffer
-xbuf7 ch7 out7 out7 vbp vdd 0 hold_buffer
-xbuf8 ch8 out8 out8 vbp vdd 0 hold_buffer
+xbuf1 ch1 out1 out1 vbp vdd_buffer 0 hold_buffer
+xbuf2 ch2 out2 out2 vbp vdd_buffer 0 hold_buffer
+xbuf3 ch3 out3 out3 vbp vdd_buffer 0 hold_buffer
+xbuf4 ch4 out4 out4 vbp vdd_buffer 0 hold_buffer
+xbuf5 ch5 out5 out5 vbp vdd_buffer 0 hold_buffer
+xbuf6 ch6 out6 out6 vbp vdd_buffer 0 hold_buffer
+xbuf7 ch7 out7 out7 vbp vdd_buffer 0 hold_buffer
+xbuf8 ch8 out8 out8 vbp vdd_buffer 0 hold_buffer
 cout1 out1 0 2p
 cout2 out2 0 2p
 cout3 out3 0 2p
@@ -90,6 +96,11 @@ rbuffer buffer_out 0 10meg
 op
 let supply = v(vdd)
 set high = "$&supply"
+let pixel_w = i(vpixel_supply) * v(vddp)
+let bias_pixel_rail_w = i(vbias_pixel_supply) * v(vddp)
+let bias_base_rail_w = i(vbias_supply) * v(vdd)
+let buffers_w = i(vbuffer_supply) * v(vdd)
+print pixel_w bias_pixel_rail_w bias_base_rail_w buffers_w > supply_power.txt
 
 * record: integrating, sampling with SMP4 open, sampling with SMP4 closed
 ac lin 1 10k 10k
@@ -105,17 +116,21 @@ alter vsmp_on_n4 dc=0
 ac lin 1 10k 10k
 wrdata record_sample.dat v(int,vrst)
 
-* fast: the same with HALF open and CIB parked
+* fast: the same with HALF open and CIB parked, from the open state
+alter vsmp_on4 dc=0
+alter vsmp_on_n4 dc=$high
 alter vhalf_on dc=0
 alter vhalf_on_n dc=$high
 alter vpark_on dc=$high
 alter vpark_on_n dc=0
 ac lin 1 10k 10k
+wrdata fast_open.dat v(int,vrst)
+alter vsmp_on4 dc=$high
+alter vsmp_on_n4 dc=0
+ac lin 1 10k 10k
 wrdata fast_sample.dat v(int,vrst)
 alter vsmp_on4 dc=0
 alter vsmp_on_n4 dc=$high
-ac lin 1 10k 10k
-wrdata fast_open.dat v(int,vrst)
 alter vint_on dc=$high
 alter vint_on_n dc=0
 alter vdmp_on dc=0
