@@ -3,7 +3,7 @@ current_design sequencer
 set clk_period 312.5
 create_clock -name clk -period $clk_period [get_ports clk]
 
-# The bench moves MODE and RST_N at least 20 ns after a rising edge of CLK and before the falling edge.
+# The benches move MODE and RST_N between 20 ns after a rising edge of CLK and the next falling edge.
 set_input_delay -clock clk -max [expr {$clk_period / 2}] [get_ports {mode rst_n}]
 set_input_delay -clock clk -min 20 [get_ports {mode rst_n}]
 
