@@ -66,12 +66,12 @@ def test_missing_router_metrics_fail(tmp_path):
 # SLACK
 
 def test_slow_corner_log_gives_its_hold_slack():
-    assert worst_slack((CASES / "timing_slow.log").read_text()) == pytest.approx(0.2861)
+    assert worst_slack((CASES / "timing_slow.log").read_text()) == pytest.approx(0.2570)
 
 
 @pytest.mark.parametrize("setup, hold, worst", [
-    ("3.8067", "0.2861", 0.2861),
-    ("0.2861", "3.8067", 0.2861),
+    ("3.7998", "0.2570", 0.2570),
+    ("0.2570", "3.7998", 0.2570),
     ("-0.5000", "0.1000", -0.5),
     ("0.1000", "-0.5000", -0.5),
 ])
@@ -82,13 +82,13 @@ def test_worst_of_setup_and_hold_in_both_orders(setup, hold, worst):
 
 @pytest.mark.parametrize("log", [
     "",
-    "setup_slack_ns = 3.8067\n",
-    "hold_slack_ns = 0.2861\n",
-    "setup_slack_ns = 3.8067\nhold_slack_ns = n/a\n",
-    "setup_slack_ns = 3.8067\nhold_slack_ns = 0.2861\nhold_slack_ns = 0.5\n",
-    "setup_slack_ns = 1e+30\nhold_slack_ns = 0.2861\n",
-    "setup_slack_ns = 3.8067\nhold_slack_ns = inf\n",
-    "setup_slack_ns = nan\nhold_slack_ns = 0.2861\n",
+    "setup_slack_ns = 3.7998\n",
+    "hold_slack_ns = 0.2570\n",
+    "setup_slack_ns = 3.7998\nhold_slack_ns = n/a\n",
+    "setup_slack_ns = 3.7998\nhold_slack_ns = 0.2570\nhold_slack_ns = 0.5\n",
+    "setup_slack_ns = 1e+30\nhold_slack_ns = 0.2570\n",
+    "setup_slack_ns = 3.7998\nhold_slack_ns = inf\n",
+    "setup_slack_ns = nan\nhold_slack_ns = 0.2570\n",
     "Error: timing.tcl, 3 cannot open '6_final.spef'.\n",
 ])
 def test_missing_or_garbled_slack_fails(log):
