@@ -106,7 +106,10 @@ def main():
         f"YOSYS_EXE={tool('yosys')}",
         "finish",
     ]
-    run_logged(make, run_dir / "flow.log", work)
+    # The flow's GUI saves its images through a runtime folder, which is kept in the run folder too.
+    runtime = work / "runtime"
+    runtime.mkdir(mode=0o700)
+    run_logged(make, run_dir / "flow.log", work, dict(os.environ, XDG_RUNTIME_DIR=str(runtime)))
     flow_seconds = time.monotonic() - start
 
     results = work / "results" / "ihp-sg13g2" / "sequencer" / "base"
