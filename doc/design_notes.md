@@ -299,3 +299,27 @@ The landed RTL gave failures = 0 and unknown_after_reset = 0 (`signoff sim signo
 | falling-edge half of the output flops on the rising edge | 8363 |
 
 An output flop without its asynchronous reset gave unknown_after_reset = 16 in the reset test.
+
+
+## Sequencer flow
+
+`python3 -m flow.run` takes the sequencer through the kit's stock OpenROAD flow (ihp-sg13g2 platform, up to
+the final stage; the flow's own LVS step is left out because it fails as installed) and then times the routed
+netlist with its extracted parasitics in OpenSTA, once at the slow and once at the fast corner, each with its
+own Liberty alone and a 5% derate (-early 0.95, -late 1.05). The routed design has 60 flip-flops and 21 clock
+buffers on a 160 um square die at 42% utilisation.
+
+`signoff sim signoff/column.toml flow --corner tt` on 2026-12-22 gave 0 routing violations and a worst slack of
+0.257 ns at slow and 0.109 ns at fast, both hold slacks on the MODE synchronizer (worst setup 3.80 ns and
+4.49 ns, on the output budget). The flow took about 100 s of wall time and 130 s of CPU on two threads.
+
+- **The clock root drove sixteen leaf buffers.** With CTS_BUF_DISTANCE at 100 um the die was too small for a
+  second tree level, so the root buffer had a fanout of 16 against the Liberty limit of 8. At 50 um a second
+  level is inserted and no fanout violation remains.
+- **A clean route leaves an empty DRC report,** which cannot be told from one that was never written. The
+  script takes the count from the report and requires the router's own error count in its metrics to agree.
+- **The platform's tracks miss the cell grid and its FastRoute script adjusts the layers by 0.05.** The flow
+  gets its own track script (0.48 um in x, 0.42 um in y on Metal1 to Metal5) and a FastRoute script with 0.3.
+- **OpenROAD's GUI writes a runtime folder under /tmp** when it saves the flow's images. The script points
+  XDG_RUNTIME_DIR into the run folder.
+- The flow has no derate of its own, so HOLD_SLACK_MARGIN of 0.1 ns stands in for it during repair.
