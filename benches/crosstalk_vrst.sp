@@ -1,5 +1,6 @@
 * crosstalk, VRST: a held sample joins INT at a slot start and kicks VRST, record mode
 .param vdd=1.2 vddp=1.8 h=156.25n edge=2n
+* The model reads VRST at tkick and per volt of swing, so the three change together.
 .param trst_open=50n tkick=100n swing=50m
 
 * PHASE LINES

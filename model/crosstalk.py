@@ -21,25 +21,25 @@ SETTLE_S = 4 * HALF_PERIOD_S - 45e-9
 NEXT_SAMPLE_S = 22 * HALF_PERIOD_S
 
 INT_WINDOW_V = 0.15                                 # INT about VRST, where the reset switch must work
-KICK_SWING_V = 0.05                                 # swing of the held sample against INT in the VRST deck
+KICK_SWING_V = 0.05                                 # swing of the VRST deck
 BAND_HZ = np.array([300.0, 1e3, 3e3, 7.5e3])        # action-potential band, edges and two points inside
 SPLIT_HZ = 1e6                                      # above it a node follows X within the slot
 CAPACITANCE_HZ = 100e3
 HALF_SWITCH_HZ = 10e6
 
 # Every path and the channels it reaches. The reset, wire and VRST residues reach only the channel that
-# follows; the rail, the tissue node and the held sink gate reach every channel.
+# follows. The rail and the tissue node move every pixel at the same instant, so they enter the sums as
+# their complex sum from one AC run (shared), and the held sink gate reaches every channel.
 REACH = {
     "reset": ("next",),
     "wire": ("next",),
     "vrst": ("next",),
-    "rail": ("next", "previous", "far"),
-    "tissue": ("next", "previous", "far"),
+    "shared": ("next", "previous", "far"),
     "sink_gate": ("next", "previous", "far"),
 }
 
 CORE_CONTROL = """
-dc iprobe_rst -1m 1m 10u
+dc iprobe_rst -3m 3m 10u
 wrdata {folder}/reset_dc.dat v(int_rst,vrst)
 alter iprobe_rec acmag=1
 alter iprobe_fast acmag=1
@@ -76,7 +76,7 @@ if $sim_status ne 0
 end
 wrdata {folder}/vrst.dat v(vrst_up) v(vrst_down)"""
 
-VRST_KICK_S = 100e-9
+VRST_KICK_S = 100e-9                                # tkick of the VRST deck
 
 
 # RESET
@@ -95,17 +95,31 @@ def incremental_resistance(current, voltage, window=INT_WINDOW_V):
     return float(slope.max())
 
 
-def reset_residue_db(r_reset, r_half, c_int, c_half, time):
-    """Share of the Ci charge left after the reset, in dB. CIB joins INT through the HALF switch, so the
-    network has two time constants, and the charge left on both halves is what INT shows once RST opens."""
-    if min(r_reset, r_half, c_int, c_half, time) <= 0 or c_half >= c_int:
-        raise RuntimeError("the reset network needs positive resistances, times and capacitor halves")
+def reset_modes(r_reset, r_half, c_int, c_half):
+    """Rates (1/s) and charge weights of the reset network's two modes. CIB joins INT through the HALF
+    switch, and what INT shows once RST opens is the charge left on both halves."""
+    if min(r_reset, r_half, c_int, c_half) <= 0 or c_half >= c_int:
+        raise RuntimeError("the reset network needs positive resistances and two capacitor halves")
     c_a, c_b = c_int - c_half, c_half
     g_r, g_h = 1 / r_reset, 1 / r_half
     conductance = np.array([[g_r + g_h, -g_h], [-g_h, g_h]])
     root = np.diag(1 / np.sqrt([c_a, c_b]))
     rates, vectors = np.linalg.eigh(root @ conductance @ root)
-    weights = (vectors.T @ np.sqrt([c_a, c_b])) ** 2
+    return rates, (vectors.T @ np.sqrt([c_a, c_b])) ** 2
+
+
+def reset_time_constant(r_reset, r_half, c_int, c_half):
+    """Slowest time constant of the reset."""
+    rates, _ = reset_modes(r_reset, r_half, c_int, c_half)
+    return float(1 / rates.min())
+
+
+def reset_residue_db(r_reset, r_half, c_int, c_half, time):
+    """Share of the Ci charge left after a reset of the given time, in dB, summed in logarithms because it
+    falls far below double precision."""
+    if time <= 0:
+        raise RuntimeError("the reset needs a positive time")
+    rates, weights = reset_modes(r_reset, r_half, c_int, c_half)
     exponents = np.log(weights) - rates * time
     peak = exponents.max()
     log_share = peak + np.log(np.exp(exponents - peak).sum()) - np.log(weights.sum())
@@ -155,14 +169,14 @@ def wire_residue_db(tau, settle=SETTLE_S, window=WINDOW_S):
 # RAIL AND TISSUE
 
 def rail_and_tissue(drive, own, tissue):
-    """Residual of the dumping pixel in the integrating one through the rail and the shared bias lines, and
-    through the tissue node. drive and own are the integrating channel's INT for a unit source on the other
-    pixel and on its own; tissue is the tissue node for the first. A rising tissue node lifts every
-    electrode, so the own channel sees it as its own source with the sign turned."""
+    """Residual of the dumping pixel in the integrating one through the rail and the shared bias lines,
+    through the tissue node, and through both together. drive and own are the integrating channel's INT
+    for a unit source on the other pixel and on its own; tissue is the tissue node for the first. A rising
+    tissue node lifts every electrode, so the own channel sees it as its own source with the sign turned."""
     drive, own, tissue = (np.asarray(value, complex) for value in (drive, own, tissue))
     if np.any(np.abs(own) == 0):
         raise RuntimeError("the integrating pixel shows no signal of its own")
-    return np.abs(drive / own + tissue), np.abs(tissue)
+    return np.abs(drive / own + tissue), np.abs(tissue), np.abs(drive / own)
 
 
 # SINK GATE
@@ -172,7 +186,12 @@ def sink_gate_residue(held, gm_sink, c_int, window=WINDOW_S, frame=FRAME_S):
 
     X follows INT through a channel's window, a ramp to its final value, so a channel's slow tone in X is
     its INT tone times window / (2 frame). held is the part of the X-to-SG transfer that outlasts a slot, and
-    the sink turns the held SG into a current that every window integrates onto Ci.
+    the sink turns the held SG into a current that every window integrates onto Ci. The part that follows X
+    within the slot acts on the channel's own window only.
+
+    This is linear. It leaves out any rectification of the slot-start kicks of SG by the pseudo-resistor or
+    by the sink's voltage-dependent drain-gate capacitance, takes X as tone-free while it sits on VDMP, and
+    takes the ramp as straight.
     """
     return gm_sink * np.abs(held) * window ** 2 / (2 * frame * c_int)
 
@@ -192,7 +211,7 @@ def path_parameters(folder, c_int):
     # integrator current per wire current, with the INT impedance divided out
     delay = group_delay(grid, wire[0] / at_int[0])
 
-    rail, tissue = rail_and_tissue(at_frequency(grid, drive[0], BAND_HZ), at_frequency(grid, own[0], BAND_HZ),
+    rail, tissue, shared = rail_and_tissue(at_frequency(grid, drive[0], BAND_HZ), at_frequency(grid, own[0], BAND_HZ),
                                    at_frequency(grid, drive[1], BAND_HZ))
 
     x_to_sg = at_int[2] / at_int[1]
@@ -205,9 +224,11 @@ def path_parameters(folder, c_int):
         "wire_tau_s": delay,
         "rail": rail,
         "tissue": tissue,
+        "shared": shared,
         "sink_gate": sink_gate,
         "sink_gm_s": abs(gm_sink),
         "sink_gate_hold_ratio": float(np.abs(held).max()),
+        "sink_gate_divider_ratio": float(abs(complex(at_frequency(grid, x_to_sg, SPLIT_HZ)))),
     }
 
 
@@ -292,20 +313,24 @@ def residues(header, netlist, folder):
         "vrst": to_db(max(abs(tail), 1e-12) * band_change()),
         "rail": to_db(paths["rail"].max()),
         "tissue": to_db(paths["tissue"].max()),
+        "shared": to_db(paths["shared"].max()),
         "sink_gate": to_db(paths["sink_gate"].max()),
     }
-    worst, totals = worst_db(levels)
+    worst, totals = worst_db({name: level for name, level in levels.items() if name in REACH})
     figures = {f"{name}_db": level for name, level in levels.items()}
     figures.update({f"{neighbour}_db": total for neighbour, total in totals.items()})
     figures["worst_db"] = worst
     figures.update({
         "r_reset_ohm": core["r_reset_ohm"],
         "r_half_ohm": core["r_half_ohm"],
+        "reset_tau_s": reset_time_constant(core["r_reset_ohm"], core["r_half_ohm"], core["c_int_f"],
+                                           core["c_half_f"]),
         "c_int_pf": core["c_int_f"] * 1e12,
         "c_half_pf": core["c_half_f"] * 1e12,
         "wire_tau_s": paths["wire_tau_s"],
         "sink_gm_us": paths["sink_gm_s"] * 1e6,
         "sink_gate_hold_ratio": paths["sink_gate_hold_ratio"],
+        "sink_gate_divider_ratio": paths["sink_gate_divider_ratio"],
         "vrst_kick_ratio": kick,
         "vrst_tail_ratio": tail,
     })

@@ -12,6 +12,13 @@ def test_reset_residue_of_one_capacitor():
     assert level == pytest.approx(20 * np.log10(np.exp(-100e-9 / (800 * 15e-12))), abs=0.01)
 
 
+def test_reset_time_constant_of_one_capacitor_and_of_two_halves():
+    assert crosstalk.reset_time_constant(800, 1e-3, 15e-12, 7.5e-12) == pytest.approx(12e-9, rel=1e-4)
+    # equal R and C: rates (3 -+ sqrt(5)) / 2 over RC
+    slow = 500 * 5e-12 * 2 / (3 - np.sqrt(5))
+    assert crosstalk.reset_time_constant(500, 500, 10e-12, 5e-12) == pytest.approx(slow, rel=1e-9)
+
+
 def test_reset_residue_of_two_halves_matches_the_matrix_exponential():
     r, c, time = 500.0, 5e-12, 20e-9
     rate = np.array([[-2 / (r * c), 1 / (r * c)], [1 / (r * c), -1 / (r * c)]])
@@ -82,9 +89,10 @@ def test_rail_and_tissue_are_told_apart(gain):
     rail, tissue = 3e-4 * np.exp(0.4j), 2e-4
     own = -gain
     drive = rail * own - own * tissue
-    found_rail, found_tissue = crosstalk.rail_and_tissue([drive], [own], [tissue])
+    found_rail, found_tissue, found_shared = crosstalk.rail_and_tissue([drive], [own], [tissue])
     assert found_rail[0] == pytest.approx(3e-4, rel=1e-9)
     assert found_tissue[0] == pytest.approx(2e-4, rel=1e-9)
+    assert found_shared[0] == pytest.approx(abs(rail - tissue), rel=1e-9)
 
 
 # SINK GATE
