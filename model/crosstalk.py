@@ -17,22 +17,27 @@ RATE_HZ = MODES["record"]["rate_hz"]
 RESET_S = 2 * HALF_PERIOD_S - 10e-9
 # The old pixel leaves the wire 20 ns after INT opens plus the 25 ns A/B overlap.
 SETTLE_S = 4 * HALF_PERIOD_S - 45e-9
-# The next channel is sampled 20 h after the kick and stays joined to INT for 2 h.
-NEXT_SAMPLE_S = 22 * HALF_PERIOD_S
-
 INT_WINDOW_V = 0.15                                 # INT about VRST, where the reset switch must work
-KICK_SWING_V = 0.05                                 # swing of the VRST deck
 BAND_HZ = np.array([300.0, 1e3, 3e3, 7.5e3])        # action-potential band, edges and two points inside
-SPLIT_HZ = 1e6                                      # above it a node follows X within the slot
+SPLIT_HZ = 1e6                                      # SG follows X as a plain divider here
 CAPACITANCE_HZ = 100e3
 HALF_SWITCH_HZ = 10e6
 
-# Every path and the channels it reaches. The reset, wire and VRST residues reach only the channel that
-# follows. The rail and the tissue node move every pixel at the same instant, so they enter the sums as
-# their complex sum from one AC run (shared), and the held sink gate reaches every channel.
+# READS OF THE TWO-SLOT DECK
+# Before pixel 1's step, at the end of its window, at the end of the next slot's reset, at the end of
+# the next window, and where the next channel's sample ends (22 h after the slot start at 3125 ns).
+BASE_S = 90e-9
+SWING_S = 3120e-9
+HELD_S = 3740e-9
+NEXT_S = 6245e-9
+NEXT_SAMPLE_S = 3125e-9 + 22 * HALF_PERIOD_S
+SLOTS_STOP_S = 6.6e-6
+
+# Every path summed and the channels it reaches. Settling and VRST reach the channel that follows, and
+# the rail with the tissue node (shared) and the held sink gate reach every channel. The slot deck holds
+# the reset and the wire, so their own figures are printed and not summed.
 REACH = {
-    "reset": ("next",),
-    "wire": ("next",),
+    "settling": ("next",),
     "vrst": ("next",),
     "shared": ("next", "previous", "far"),
     "sink_gate": ("next", "previous", "far"),
@@ -67,16 +72,14 @@ alter isg acmag=1
 ac dec 10 {start} {stop}
 wrdata {folder}/sink.dat v(int,vrst) v(xcas.sg)"""
 
-VRST_CONTROL = """
+SLOTS_CONTROL = """
 optran 1 1 1 0 1u 0
-tran 0.2n {stop} 0 1n
+tran 0.5n {stop} 0 2n
 if $sim_status ne 0
   echo "Error: transient did not run"
   quit 1
 end
-wrdata {folder}/vrst.dat v(vrst_up) v(vrst_down)"""
-
-VRST_KICK_S = 100e-9                                # tkick of the VRST deck
+wrdata {folder}/slots.dat v(int_up) v(int_down) v(vrst_up) v(vrst_down) v(xcas_up.sg) v(xcas_down.sg) v(xcas_up.x) v(xcas_down.x)"""
 
 
 # RESET
@@ -181,23 +184,20 @@ def rail_and_tissue(drive, own, tissue):
 
 # SINK GATE
 
-def sink_gate_residue(held, gm_sink, c_int, window=WINDOW_S, frame=FRAME_S):
-    """Residual in every channel of the sink gate's held response to X.
+def sink_gate_residue(cycle, gm_sink, c_int, frequency, rate=RATE_HZ, window=WINDOW_S):
+    """Residual in every channel of the charge that the sink gate keeps from one channel's window.
 
-    X follows INT through a channel's window, a ramp to its final value, so a channel's slow tone in X is
-    its INT tone times window / (2 frame). held is the part of the X-to-SG transfer that outlasts a slot, and
-    the sink turns the held SG into a current that every window integrates onto Ci. The part that follows X
-    within the slot acts on the channel's own window only.
-
-    This is linear. It leaves out any rectification of the slot-start kicks of SG by the pseudo-resistor or
-    by the sink's voltage-dependent drain-gate capacitance, takes X as tone-free while it sits on VDMP, and
-    takes the ramp as straight.
+    cycle is what SG keeps per volt of that channel's INT swing after each frame. The 50 ms filter sums
+    these steps, so a tone well above its corner holds SG at cycle times rate / (2 pi f), and the sink
+    turns that into a current that every window integrates onto Ci. The figure grows as 1/f, so the
+    lowest band frequency is the worst.
     """
-    return gm_sink * np.abs(held) * window ** 2 / (2 * frame * c_int)
+    return gm_sink * np.abs(cycle) * rate / (2 * np.pi * np.asarray(frequency, float)) * window / c_int
 
 
 def path_parameters(folder, c_int):
-    """Figures of the small-signal deck: wire delay, rail and tissue residuals, sink gate hold and gm."""
+    """Figures of the small-signal deck: wire delay, rail and tissue residuals over the band and at the
+    sweep's lowest frequency, where a step sees them, and the sink's divider from X to SG and its gm."""
     f_drive, drive = _responses(folder / "drive.dat", 2)
     f_own, own = _responses(folder / "own.dat", 1)
     f_wire, wire = _responses(folder / "wire.dat", 1)
@@ -214,21 +214,18 @@ def path_parameters(folder, c_int):
     rail, tissue, shared = rail_and_tissue(at_frequency(grid, drive[0], BAND_HZ), at_frequency(grid, own[0], BAND_HZ),
                                    at_frequency(grid, drive[1], BAND_HZ))
 
-    x_to_sg = at_int[2] / at_int[1]
-    held = at_frequency(grid, x_to_sg, BAND_HZ) - at_frequency(grid, x_to_sg, SPLIT_HZ)
+    divider = complex(at_frequency(grid, at_int[2] / at_int[1], SPLIT_HZ))
     gm_sink = -complex(at_frequency(grid, sink[0] / (at_int[0] * sink[1]), BAND_HZ[0]))
     if gm_sink.real <= 0:
         raise RuntimeError(f"the sink shows a transconductance of {gm_sink:.3g} S from its gate")
-    sink_gate = sink_gate_residue(held, abs(gm_sink), c_int)
     return {
         "wire_tau_s": delay,
         "rail": rail,
         "tissue": tissue,
         "shared": shared,
-        "sink_gate": sink_gate,
+        "shared_step": complex(drive[0][0] / own[0][0]),
         "sink_gm_s": abs(gm_sink),
-        "sink_gate_hold_ratio": float(np.abs(held).max()),
-        "sink_gate_divider_ratio": float(abs(complex(at_frequency(grid, x_to_sg, SPLIT_HZ)))),
+        "divider": divider.real,
     }
 
 
@@ -241,23 +238,49 @@ def _responses(path, vectors):
     return data[:, 0], [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(vectors)]
 
 
-# VRST
+# TWO SLOTS
 
 def band_change(frequency=BAND_HZ[-1], rate=RATE_HZ):
     """Largest change of a full-scale tone between two samples, in its amplitude, over the band."""
     return 2 * np.sin(np.pi * frequency / rate)
 
 
-def vrst_residue(time, up, down, kick=VRST_KICK_S, swing=KICK_SWING_V):
-    """VRST deviation per volt of held-to-INT swing at the next channel's sample end, and the kick itself.
-    The copies kick VRST in opposite directions, so their half difference drops what both share."""
-    time, up, down = (np.asarray(value, float) for value in (time, up, down))
-    before = kick - 1e-9
-    if time[0] > before or time[-1] < kick + NEXT_SAMPLE_S:
-        raise RuntimeError("the VRST record does not span the kick and the next channel's sample")
-    deviation = (up - np.interp(before, time, up) - down + np.interp(before, time, down)) / (2 * swing)
-    during = (time >= kick) & (time <= kick + 2 * HALF_PERIOD_S)
-    return float(np.interp(kick + NEXT_SAMPLE_S, time, deviation)), float(np.abs(deviation[during]).max())
+def copy_change(time, up, down, at, base=BASE_S):
+    """Half the difference of two copies' changes since base, which drops what both copies share."""
+    return float((np.interp(at, time, up) - np.interp(base, time, up)
+                  - np.interp(at, time, down) + np.interp(base, time, down)) / 2)
+
+
+def read_slots(folder):
+    """Time and the eight waves of the two-slot deck's wrdata file."""
+    data = read_table(Path(folder) / "slots.dat", 16)
+    for index in range(1, 8):
+        if not np.array_equal(data[:, 2 * index], data[:, 0]):
+            raise RuntimeError("slots.dat holds waves on different time points")
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(8)]
+
+
+def slot_figures(time, waves, divider):
+    """Next window, VRST at the next sample and the sink gate's kept charge, per volt of pixel 1's swing.
+
+    waves holds INT, VRST, SG and X of both copies in pairs. The kept SG charge is read in the next
+    slot's gap, where X sits on VDMP in both copies, less what the divider still passes of their small
+    X difference.
+    """
+    time = np.asarray(time, float)
+    if time[0] > BASE_S or time[-1] < max(NEXT_S, NEXT_SAMPLE_S):
+        raise RuntimeError("the two-slot record does not span both windows and the next sample")
+    integrator_up, integrator_down, vrst_up, vrst_down, gate_up, gate_down, x_up, x_down = waves
+    swing = copy_change(time, integrator_up - vrst_up, integrator_down - vrst_down, SWING_S)
+    if abs(swing) < 1e-3:
+        raise RuntimeError(f"pixel 1 swung INT by {swing * 1e3:.3g} mV, too little to refer the residues to")
+    held = copy_change(time, gate_up, gate_down, HELD_S) - divider * copy_change(time, x_up, x_down, HELD_S)
+    return {
+        "swing_v": abs(swing),
+        "next": copy_change(time, integrator_up - vrst_up, integrator_down - vrst_down, NEXT_S) / swing,
+        "vrst": copy_change(time, vrst_up, vrst_down, NEXT_SAMPLE_S) / swing,
+        "cycle": held / swing,
+    }
 
 
 # TOTAL
@@ -271,22 +294,28 @@ def power_sum_db(levels):
     return float(10 * np.log10(np.sum(10 ** (np.asarray(levels, float) / 10))))
 
 
-def worst_db(paths, reach=REACH):
-    """Power sum of the paths that reach each neighbour, and the largest of those sums."""
+def amplitude_sum_db(levels):
+    """Sum of residuals given in dB as if they were in phase, which bounds any phase."""
+    return float(20 * np.log10(np.sum(10 ** (np.asarray(levels, float) / 20))))
+
+
+def worst_db(paths, reach=REACH, total=amplitude_sum_db):
+    """Sum of the paths that reach each neighbour, and the largest of those sums. The slot deck shows
+    settling and the shared paths in phase, so the sum is taken in amplitude unless told otherwise."""
     sums = {}
     for name, level in paths.items():
         for neighbour in reach[name]:
             sums.setdefault(neighbour, []).append(level)
-    totals = {neighbour: power_sum_db(levels) for neighbour, levels in sums.items()}
+    totals = {neighbour: total(levels) for neighbour, levels in sums.items()}
     return max(totals.values()), totals
 
 
 def residues(header, netlist, folder):
     """Record-mode residual of a full-scale channel in the others by each path, in dB, with the figures
-    behind them. Each path comes from its own block simulation at the corner of the header."""
+    behind them. Each path comes from block simulations at the corner of the header."""
     folder = Path(folder)
     body = {name: (ROOT / f"benches/crosstalk_{name}.sp").read_text().split("\n", 1)[1]
-            for name in ("core", "paths", "vrst")}
+            for name in ("core", "paths", "slots")}
 
     spice.run(folder, "crosstalk_core",
               spice.deck_text("crosstalk, integrator core", header, netlist, body["core"],
@@ -299,27 +328,34 @@ def residues(header, netlist, folder):
               ("drive.dat", "own.dat", "wire.dat", "int.dat", "sink.dat"))
     paths = path_parameters(folder, core["c_int_f"])
 
-    stop = VRST_KICK_S + NEXT_SAMPLE_S + 20e-9
-    spice.run(folder, "crosstalk_vrst",
-              spice.deck_text("crosstalk, VRST kick", header, netlist, body["vrst"],
-                              VRST_CONTROL.format(folder=folder, stop=stop)), ("vrst.dat",))
-    data = read_table(folder / "vrst.dat", 4)
-    tail, kick = vrst_residue(data[:, 0], data[:, 1], data[:, 3])
+    spice.run(folder, "crosstalk_slots",
+              spice.deck_text("crosstalk, two slots", header, netlist, body["slots"],
+                              SLOTS_CONTROL.format(folder=folder, stop=SLOTS_STOP_S)), ("slots.dat",))
+    slots = slot_figures(*read_slots(folder), paths["divider"])
+
+    # The slot deck's step also reaches the next window through the rail and the tissue node, which the
+    # shared path counts, so settling is what is left once their step response is taken out.
+    settling = slots["next"] - paths["shared_step"].real
+    sink_gate = sink_gate_residue(slots["cycle"], paths["sink_gm_s"], core["c_int_f"], BAND_HZ)
 
     levels = {
         "reset": reset_residue_db(core["r_reset_ohm"], core["r_half_ohm"], core["c_int_f"], core["c_half_f"],
                                   RESET_S),
         "wire": wire_residue_db(paths["wire_tau_s"]),
-        "vrst": to_db(max(abs(tail), 1e-12) * band_change()),
+        "settling": to_db(max(abs(settling), 1e-12)),
+        "vrst": to_db(max(abs(slots["vrst"]), 1e-12) * band_change()),
         "rail": to_db(paths["rail"].max()),
         "tissue": to_db(paths["tissue"].max()),
         "shared": to_db(paths["shared"].max()),
-        "sink_gate": to_db(paths["sink_gate"].max()),
+        "sink_gate": to_db(max(sink_gate.max(), 1e-12)),
     }
-    worst, totals = worst_db({name: level for name, level in levels.items() if name in REACH})
+    summed = {name: level for name, level in levels.items() if name in REACH}
+    worst, totals = worst_db(summed)
     figures = {f"{name}_db": level for name, level in levels.items()}
     figures.update({f"{neighbour}_db": total for neighbour, total in totals.items()})
     figures["worst_db"] = worst
+    figures["worst_power_db"] = worst_db(summed, total=power_sum_db)[0]
+    figures["slot_next_db"] = to_db(max(abs(slots["next"]), 1e-12))
     figures.update({
         "r_reset_ohm": core["r_reset_ohm"],
         "r_half_ohm": core["r_half_ohm"],
@@ -329,10 +365,12 @@ def residues(header, netlist, folder):
         "c_half_pf": core["c_half_f"] * 1e12,
         "wire_tau_s": paths["wire_tau_s"],
         "sink_gm_us": paths["sink_gm_s"] * 1e6,
-        "sink_gate_hold_ratio": paths["sink_gate_hold_ratio"],
-        "sink_gate_divider_ratio": paths["sink_gate_divider_ratio"],
-        "vrst_kick_ratio": kick,
-        "vrst_tail_ratio": tail,
+        "sink_gate_divider_ratio": paths["divider"],
+        "sink_gate_cycle_ratio": slots["cycle"],
+        "slot_swing_v": slots["swing_v"],
+        "shared_step_ratio": paths["shared_step"].real,
+        "slot_next_ratio": slots["next"],
+        "vrst_next_ratio": slots["vrst"],
     })
     return figures
 

@@ -98,49 +98,77 @@ def test_rail_and_tissue_are_told_apart(gain):
 # SINK GATE
 
 def test_sink_gate_residue_of_known_values():
-    # 30 uS, a held ratio of 1e-3, 2.5 us window, 25 us frame and 15 pF: 30e-6 * 1e-3 * 6.25e-12 / 7.5e-16
-    assert crosstalk.sink_gate_residue(1e-3, 30e-6, 15e-12, 2.5e-6, 25e-6) == pytest.approx(2.5e-4, rel=1e-9)
+    # 1e-6 kept per cycle at 40 kS/s under a 100 Hz tone: SG holds 1e-6 * 40e3 / (2 pi 100) per volt
+    held = 1e-6 * 40e3 / (2 * np.pi * 100)
+    expected = 30e-6 * held * 2.5e-6 / 15e-12
+    found = crosstalk.sink_gate_residue(-1e-6, 30e-6, 15e-12, [100.0, 1000.0], 40e3, 2.5e-6)
+    assert found[0] == pytest.approx(expected, rel=1e-9)
+    assert found[1] == pytest.approx(expected / 10, rel=1e-9)
 
 
-# VRST
+# TWO SLOTS
 
 def test_band_change_at_the_band_top_and_at_half_the_rate():
     assert crosstalk.band_change(7500, 40e3) == pytest.approx(2 * np.sin(np.pi * 0.1875))
     assert crosstalk.band_change(20e3, 40e3) == pytest.approx(2.0)
 
 
-def test_vrst_residue_drops_the_common_part_and_keeps_the_sign():
-    time = np.linspace(0, 3.8e-6, 38001)
-    kick = crosstalk.VRST_KICK_S
-    common = 0.55 + 1e-4 * time / 3.8e-6
-    after = time >= kick
-    shape = np.where(after, np.exp(-(time - kick) / 1e-6), 0.0)
-    up = common + 5e-3 * shape
-    down = common - 5e-3 * shape
-    tail, peak = crosstalk.vrst_residue(time, up, down, kick, 0.05)
-    assert tail == pytest.approx(0.1 * np.exp(-crosstalk.NEXT_SAMPLE_S / 1e-6), rel=1e-3)
-    assert peak == pytest.approx(0.1, rel=1e-3)
-    flipped, _ = crosstalk.vrst_residue(time, down, up, kick, 0.05)
-    assert flipped == pytest.approx(-tail)
+def slot_waves(swing, next_ratio, vrst_ratio, cycle, x_gap, divider, common=0.0):
+    """Two copies whose INT, VRST, SG and X differ by the given amounts at the deck's reads."""
+    time = np.linspace(0, crosstalk.SLOTS_STOP_S, 6601)
+    def ramp(start, stop, level):
+        return level * np.clip((time - start) / (stop - start), 0, 1)
+    integrator = ramp(630e-9, crosstalk.SWING_S, swing) - ramp(3130e-9, 3140e-9, swing)
+    integrator = integrator + ramp(3755e-9, crosstalk.NEXT_S, next_ratio * swing)
+    vrst = ramp(crosstalk.NEXT_S, crosstalk.NEXT_SAMPLE_S, vrst_ratio * swing)
+    x = ramp(3200e-9, 3300e-9, x_gap)
+    gate = divider * x + ramp(3200e-9, 3300e-9, cycle * swing)
+    drift = common * time / time[-1]
+    waves = []
+    for sign in (1, -1):
+        waves += [0.5 + drift + sign * (integrator + vrst), 0.5 + drift + sign * vrst,
+                  0.85 + drift + sign * gate, 0.52 + drift + sign * x]
+    return time, [waves[0], waves[4], waves[1], waves[5], waves[2], waves[6], waves[3], waves[7]]
 
 
-def test_vrst_residue_refuses_a_short_record():
-    time = np.linspace(0, 1e-6, 101)
+@pytest.mark.parametrize("swing", [0.05, -0.05])
+def test_slot_figures_refer_each_read_to_the_swing(swing):
+    time, waves = slot_waves(swing, -5e-4, 2e-5, -4e-8, 10e-6, 4.8e-4, common=3e-3)
+    found = crosstalk.slot_figures(time, waves, 4.8e-4)
+    assert found["swing_v"] == pytest.approx(0.05, rel=1e-6)
+    assert found["next"] == pytest.approx(-5e-4, rel=1e-3)
+    assert found["vrst"] == pytest.approx(2e-5, rel=1e-3)
+    assert found["cycle"] == pytest.approx(-4e-8, rel=1e-3)
+
+
+def test_slot_figures_swapped_copies_keep_the_ratios():
+    time, waves = slot_waves(0.05, -5e-4, 2e-5, -4e-8, 10e-6, 4.8e-4)
+    swapped = [waves[index ^ 1] for index in range(8)]
+    assert crosstalk.slot_figures(time, swapped, 4.8e-4)["next"] == pytest.approx(-5e-4, rel=1e-3)
+
+
+def test_slot_figures_refuse_a_short_record_and_no_swing():
+    time, waves = slot_waves(0.05, -5e-4, 2e-5, -4e-8, 10e-6, 4.8e-4)
     with pytest.raises(RuntimeError, match="span"):
-        crosstalk.vrst_residue(time, time, time)
+        crosstalk.slot_figures(time[:4000], [wave[:4000] for wave in waves], 4.8e-4)
+    time, waves = slot_waves(1e-5, -5e-4, 2e-5, -4e-8, 10e-6, 4.8e-4)
+    with pytest.raises(RuntimeError, match="too little"):
+        crosstalk.slot_figures(time, waves, 4.8e-4)
 
 
 # TOTAL
 
-def test_power_sum_of_two_equal_paths_adds_3_db():
+def test_two_equal_paths_add_3_db_in_power_and_6_db_in_amplitude():
     assert crosstalk.power_sum_db([-70, -70]) == pytest.approx(-66.99, abs=0.01)
+    assert crosstalk.amplitude_sum_db([-70, -70]) == pytest.approx(-63.98, abs=0.01)
 
 
 @pytest.mark.parametrize("levels, neighbour", [((-60, -80), "previous"), ((-80, -60), "next")])
-def test_worst_neighbour_in_both_orders(levels, neighbour):
+@pytest.mark.parametrize("total", [crosstalk.power_sum_db, crosstalk.amplitude_sum_db])
+def test_worst_neighbour_in_both_orders(levels, neighbour, total):
     reach = {"one": ("previous",), "two": ("next",), "common": ("previous", "next")}
-    worst, totals = crosstalk.worst_db({"one": levels[0], "two": levels[1], "common": -70}, reach)
-    assert worst == pytest.approx(crosstalk.power_sum_db([-60, -70]))
+    worst, totals = crosstalk.worst_db({"one": levels[0], "two": levels[1], "common": -70}, reach, total)
+    assert worst == pytest.approx(total([-60, -70]))
     assert max(totals, key=totals.get) == neighbour
 
 
@@ -161,6 +189,17 @@ def test_garbled_tables_fail(tmp_path):
         (tmp_path / f"{name}.dat").write_text("100 1 0\n1000 1 0\n")
     with pytest.raises(RuntimeError, match="columns"):
         crosstalk.path_parameters(tmp_path, 15e-12)
+
+
+def test_missing_and_garbled_slot_tables_fail(tmp_path):
+    with pytest.raises(RuntimeError, match="missing"):
+        crosstalk.read_slots(tmp_path)
+    (tmp_path / "slots.dat").write_text(" ".join(["0"] * 14) + "\n")
+    with pytest.raises(RuntimeError, match="columns"):
+        crosstalk.read_slots(tmp_path)
+    (tmp_path / "slots.dat").write_text(" ".join(["0", "nan"] * 8) + "\n")
+    with pytest.raises(RuntimeError, match="finite"):
+        crosstalk.read_slots(tmp_path)
 
 
 def test_unequal_grids_fail(tmp_path):
