@@ -27,9 +27,11 @@ vselb2 selb2_src 0 pwl(0 {vdd} 3145n {vdd} 3147n 0)
 * TWO COPIES
 * Pixel 1's electrode steps by a full-scale amplitude before its window, down in one copy and up in the
 * other, and the pixel's high-pass corner holds the step through the run. Pixel 2 is quiet. Channel 1's
-* hold capacitor starts at VRST, so it kicks VRST in proportion to pixel 1's swing.
+* hold capacitor starts at VRST, so it kicks VRST in proportion to pixel 1's swing. Each pixel has a rail
+* and a tissue node of its own, so pixel 1 reaches pixel 2's window only through the wire and the base.
+* The small-signal deck counts the shared rail and tissue node.
 
-* COPY up
+* COPY UP
 r_int_up int_src intg_up 1k
 r_int_n_up int_n_src intg_n_up 1k
 r_dmp_up dmp_src dmpg_up 1k
@@ -38,22 +40,27 @@ r_rst_up rst_src rst_up 1k
 r_rst_n_up rst_n_src rst_n_up 1k
 r_smp_up smp_src smp_up 1k
 r_smp_n_up smp_n_src smp_n_up 1k
-vref_up tissue_up ref_a_up 0.3
-rref_spread_up ref_a_up ref_b_up 10k
-cref_dl_up ref_b_up 0 1n
-rref_dl_up ref_b_up 0 1g
-vsig1_up tissue_up s1_up pwl(0 0 100n 0 300n {step})
+vref1_up tissue1_up ref1_a_up 0.3
+rref1_spread_up ref1_a_up ref1_b_up 10k
+cref1_dl_up ref1_b_up 0 1n
+rref1_dl_up ref1_b_up 0 1g
+vsig1_up tissue1_up s1_up pwl(0 0 100n 0 300n {step})
 voff1_up s1_up o1_up 0.3
 rspread1_up o1_up d1_up 10k
 cdl1_up d1_up e1_up 1n
 rdl1_up d1_up e1_up 1g
-voff2_up tissue_up o2_up 0.3
+vref2_up tissue2_up ref2_a_up 0.3
+rref2_spread_up ref2_a_up ref2_b_up 10k
+cref2_dl_up ref2_b_up 0 1n
+rref2_dl_up ref2_b_up 0 1g
+voff2_up tissue2_up o2_up 0.3
 rspread2_up o2_up d2_up 10k
 cdl2_up d2_up e2_up 1n
 rdl2_up d2_up e2_up 1g
-xrail_up vddp shank_up Rparasitic r=4.4
-xtap1_up shank_up vddp1_up Rparasitic r=0.5
-xtap2_up shank_up vddp2_up Rparasitic r=0.5
+xrail1_up vddp shank1_up Rparasitic r=4.4
+xtap1_up shank1_up vddp1_up Rparasitic r=0.5
+xrail2_up vddp shank2_up Rparasitic r=4.4
+xtap2_up shank2_up vddp2_up Rparasitic r=0.5
 xpix1_up e1_up far_up vb_up vpr_up vc2_up sela_far1_up selb_far1_up vddp1_up vdump pixel
 xpix2_up e2_up far_up vb_up vpr_up vc2_up sela_far2_up selb_far2_up vddp2_up vdump pixel
 xsa1a_up sela1_up 0 cparasitic c=2p
@@ -94,7 +101,7 @@ cload_up outint_up 0 2p
 rload_up outint_up 0 10meg
 .nodeset v(xcas_up.sg)=0.85
 
-* COPY down
+* COPY DOWN
 r_int_down int_src intg_down 1k
 r_int_n_down int_n_src intg_n_down 1k
 r_dmp_down dmp_src dmpg_down 1k
@@ -103,22 +110,27 @@ r_rst_down rst_src rst_down 1k
 r_rst_n_down rst_n_src rst_n_down 1k
 r_smp_down smp_src smp_down 1k
 r_smp_n_down smp_n_src smp_n_down 1k
-vref_down tissue_down ref_a_down 0.3
-rref_spread_down ref_a_down ref_b_down 10k
-cref_dl_down ref_b_down 0 1n
-rref_dl_down ref_b_down 0 1g
-vsig1_down tissue_down s1_down pwl(0 0 100n 0 300n {-step})
+vref1_down tissue1_down ref1_a_down 0.3
+rref1_spread_down ref1_a_down ref1_b_down 10k
+cref1_dl_down ref1_b_down 0 1n
+rref1_dl_down ref1_b_down 0 1g
+vsig1_down tissue1_down s1_down pwl(0 0 100n 0 300n {-step})
 voff1_down s1_down o1_down 0.3
 rspread1_down o1_down d1_down 10k
 cdl1_down d1_down e1_down 1n
 rdl1_down d1_down e1_down 1g
-voff2_down tissue_down o2_down 0.3
+vref2_down tissue2_down ref2_a_down 0.3
+rref2_spread_down ref2_a_down ref2_b_down 10k
+cref2_dl_down ref2_b_down 0 1n
+rref2_dl_down ref2_b_down 0 1g
+voff2_down tissue2_down o2_down 0.3
 rspread2_down o2_down d2_down 10k
 cdl2_down d2_down e2_down 1n
 rdl2_down d2_down e2_down 1g
-xrail_down vddp shank_down Rparasitic r=4.4
-xtap1_down shank_down vddp1_down Rparasitic r=0.5
-xtap2_down shank_down vddp2_down Rparasitic r=0.5
+xrail1_down vddp shank1_down Rparasitic r=4.4
+xtap1_down shank1_down vddp1_down Rparasitic r=0.5
+xrail2_down vddp shank2_down Rparasitic r=4.4
+xtap2_down shank2_down vddp2_down Rparasitic r=0.5
 xpix1_down e1_down far_down vb_down vpr_down vc2_down sela_far1_down selb_far1_down vddp1_down vdump pixel
 xpix2_down e2_down far_down vb_down vpr_down vc2_down sela_far2_down selb_far2_down vddp2_down vdump pixel
 xsa1a_down sela1_down 0 cparasitic c=2p

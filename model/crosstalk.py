@@ -34,8 +34,8 @@ NEXT_SAMPLE_S = 3125e-9 + 22 * HALF_PERIOD_S
 SLOTS_STOP_S = 6.6e-6
 
 # Every path summed and the channels it reaches. Settling and VRST reach the channel that follows, and
-# the rail with the tissue node (shared) and the held sink gate reach every channel. The slot deck holds
-# the reset and the wire, so their own figures are printed and not summed.
+# the rail with the tissue node (shared) and the held sink gate reach every channel. The slot deck's
+# settling holds the reset and the wire, so their own figures are printed and not summed.
 REACH = {
     "settling": ("next",),
     "vrst": ("next",),
@@ -142,7 +142,8 @@ def core_parameters(folder):
     c_fast = complex(at_frequency(frequency, fast, CAPACITANCE_HZ)).imag / omega
     half = 1 / complex(at_frequency(frequency, record - fast, HALF_SWITCH_HZ))
     if not 0 < c_fast < c_int or half.real <= 0:
-        raise RuntimeError(f"the core's admittances give Ci {c_int:.3g} F, fast {c_fast:.3g} F, HALF {half.real:.3g} Ohm")
+        raise RuntimeError(f"the core's admittances give Ci {c_int:.3g} F, {c_fast:.3g} F in fast mode "
+                           f"and a HALF switch of {half.real:.3g} Ohm")
     return {"r_reset_ohm": r_reset, "r_half_ohm": half.real, "c_int_f": c_int, "c_half_f": c_int - c_fast}
 
 
@@ -191,13 +192,18 @@ def sink_gate_residue(cycle, gm_sink, c_int, frequency, rate=RATE_HZ, window=WIN
     these steps, so a tone well above its corner holds SG at cycle times rate / (2 pi f), and the sink
     turns that into a current that every window integrates onto Ci. The figure grows as 1/f, so the
     lowest band frequency is the worst.
+
+    The kept charge comes from one frame of a full-scale step out of the reset state, and it is a few
+    nanovolts, near what the difference of two copies resolves, so the figure gives its order only. It
+    leaves out how the kept charge depends on where the tone stands in the frame, and the filter's own
+    corner, below which the sum stops growing.
     """
     return gm_sink * np.abs(cycle) * rate / (2 * np.pi * np.asarray(frequency, float)) * window / c_int
 
 
-def path_parameters(folder, c_int):
-    """Figures of the small-signal deck: wire delay, rail and tissue residuals over the band and at the
-    sweep's lowest frequency, where a step sees them, and the sink's divider from X to SG and its gm."""
+def path_parameters(folder):
+    """Figures of the small-signal deck: wire delay, rail and tissue residuals over the band, and the
+    sink's divider from X to SG and its gm."""
     f_drive, drive = _responses(folder / "drive.dat", 2)
     f_own, own = _responses(folder / "own.dat", 1)
     f_wire, wire = _responses(folder / "wire.dat", 1)
@@ -211,8 +217,8 @@ def path_parameters(folder, c_int):
     # integrator current per wire current, with the INT impedance divided out
     delay = group_delay(grid, wire[0] / at_int[0])
 
-    rail, tissue, shared = rail_and_tissue(at_frequency(grid, drive[0], BAND_HZ), at_frequency(grid, own[0], BAND_HZ),
-                                   at_frequency(grid, drive[1], BAND_HZ))
+    rail, tissue, shared = rail_and_tissue(*(at_frequency(grid, values, BAND_HZ) for values in (drive[0], own[0],
+                                                                                                 drive[1])))
 
     divider = complex(at_frequency(grid, at_int[2] / at_int[1], SPLIT_HZ))
     gm_sink = -complex(at_frequency(grid, sink[0] / (at_int[0] * sink[1]), BAND_HZ[0]))
@@ -223,7 +229,6 @@ def path_parameters(folder, c_int):
         "rail": rail,
         "tissue": tissue,
         "shared": shared,
-        "shared_step": complex(drive[0][0] / own[0][0]),
         "sink_gm_s": abs(gm_sink),
         "divider": divider.real,
     }
@@ -326,23 +331,23 @@ def residues(header, netlist, folder):
               spice.deck_text("crosstalk, small signal", header, netlist, body["paths"],
                               PATHS_CONTROL.format(folder=folder, start=100, stop=1e9)),
               ("drive.dat", "own.dat", "wire.dat", "int.dat", "sink.dat"))
-    paths = path_parameters(folder, core["c_int_f"])
+    paths = path_parameters(folder)
 
     spice.run(folder, "crosstalk_slots",
               spice.deck_text("crosstalk, two slots", header, netlist, body["slots"],
                               SLOTS_CONTROL.format(folder=folder, stop=SLOTS_STOP_S)), ("slots.dat",))
     slots = slot_figures(*read_slots(folder), paths["divider"])
 
-    # The slot deck's step also reaches the next window through the rail and the tissue node, which the
-    # shared path counts, so settling is what is left once their step response is taken out.
-    settling = slots["next"] - paths["shared_step"].real
     sink_gate = sink_gate_residue(slots["cycle"], paths["sink_gm_s"], core["c_int_f"], BAND_HZ)
 
     levels = {
         "reset": reset_residue_db(core["r_reset_ohm"], core["r_half_ohm"], core["c_int_f"], core["c_half_f"],
                                   RESET_S),
         "wire": wire_residue_db(paths["wire_tau_s"]),
-        "settling": to_db(max(abs(settling), 1e-12)),
+        "settling": to_db(max(abs(slots["next"]), 1e-12)),
+        # The slot deck's held sample starts at VRST, so its kick follows pixel 1's whole swing. In the
+        # column it follows the change between two samples, which the band's top puts at 1.11 times the
+        # amplitude.
         "vrst": to_db(max(abs(slots["vrst"]), 1e-12) * band_change()),
         "rail": to_db(paths["rail"].max()),
         "tissue": to_db(paths["tissue"].max()),
@@ -355,7 +360,6 @@ def residues(header, netlist, folder):
     figures.update({f"{neighbour}_db": total for neighbour, total in totals.items()})
     figures["worst_db"] = worst
     figures["worst_power_db"] = worst_db(summed, total=power_sum_db)[0]
-    figures["slot_next_db"] = to_db(max(abs(slots["next"]), 1e-12))
     figures.update({
         "r_reset_ohm": core["r_reset_ohm"],
         "r_half_ohm": core["r_half_ohm"],
@@ -368,8 +372,7 @@ def residues(header, netlist, folder):
         "sink_gate_divider_ratio": paths["divider"],
         "sink_gate_cycle_ratio": slots["cycle"],
         "slot_swing_v": slots["swing_v"],
-        "shared_step_ratio": paths["shared_step"].real,
-        "slot_next_ratio": slots["next"],
+        "settling_ratio": slots["next"],
         "vrst_next_ratio": slots["vrst"],
     })
     return figures

@@ -178,7 +178,7 @@ def test_missing_tables_fail(tmp_path):
     with pytest.raises(RuntimeError, match="missing"):
         crosstalk.core_parameters(tmp_path)
     with pytest.raises(RuntimeError, match="missing"):
-        crosstalk.path_parameters(tmp_path, 15e-12)
+        crosstalk.path_parameters(tmp_path)
 
 
 def test_garbled_tables_fail(tmp_path):
@@ -188,7 +188,7 @@ def test_garbled_tables_fail(tmp_path):
     for name in ("drive", "own", "wire", "int", "sink"):
         (tmp_path / f"{name}.dat").write_text("100 1 0\n1000 1 0\n")
     with pytest.raises(RuntimeError, match="columns"):
-        crosstalk.path_parameters(tmp_path, 15e-12)
+        crosstalk.path_parameters(tmp_path)
 
 
 def test_missing_and_garbled_slot_tables_fail(tmp_path):
@@ -215,4 +215,4 @@ def test_unequal_grids_fail(tmp_path):
     write("int", 3)
     write("sink", 2)
     with pytest.raises(RuntimeError, match="grid"):
-        crosstalk.path_parameters(tmp_path, 15e-12)
+        crosstalk.path_parameters(tmp_path)
