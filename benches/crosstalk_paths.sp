@@ -62,7 +62,8 @@ rdc int vrst 100k
 
 * PROBES
 * Zero at the operating point, driven one at a time in the AC runs: a current into the far end of the
-* wire, into INT and into the sink gate.
+* wire, into INT, into the sink gate and into the cascode gate.
 iwire 0 wire_far dc 0 ac 0
 iint vrst int dc 0 ac 0
 isg 0 xcas.sg dc 0 ac 0
+ivcg 0 vcg dc 0 ac 0

@@ -175,3 +175,4 @@ rload_down outint_down 0 10meg
 * The transient decks' gmin, so that no solver conductance drains the gigaohm gate nodes.
 .option gmin=1e-16 method=gear
 .save v(int_up) v(int_down) v(vrst_up) v(vrst_down) v(xcas_up.sg) v(xcas_down.sg) v(xcas_up.x) v(xcas_down.x)
+.save v(vcg_up) v(vcg_down)

@@ -22,22 +22,26 @@ BAND_HZ = np.array([300.0, 1e3, 3e3, 7.5e3])        # action-potential band, edg
 SPLIT_HZ = 1e6                                      # SG follows X as a plain divider here
 CAPACITANCE_HZ = 100e3
 HALF_SWITCH_HZ = 10e6
+GATE_HZ = 100e3                                     # near the cascode gate's own corner
 
 # READS OF THE TWO-SLOT DECK
-# Before pixel 1's step, at the end of its window, at the end of the next slot's reset, at the end of
-# the next window, and where the next channel's sample ends (22 h after the slot start at 3125 ns).
+# Before pixel 1's step, at the end of its window, at the end of the next slot's reset, over the next
+# window, and where the next channel's sample ends (22 h after the slot start at 3125 ns).
 BASE_S = 90e-9
 SWING_S = 3120e-9
 HELD_S = 3740e-9
+NEXT_START_S = 3757e-9
 NEXT_S = 6245e-9
 NEXT_SAMPLE_S = 3125e-9 + 22 * HALF_PERIOD_S
 SLOTS_STOP_S = 6.6e-6
 
-# Every path summed and the channels it reaches. Settling and VRST reach the channel that follows, and
-# the rail with the tissue node (shared) and the held sink gate reach every channel. The slot deck's
-# settling holds the reset and the wire, so their own figures are printed and not summed.
+# Every path summed and the channels it reaches. The reset, the wire, the cascode gate and VRST reach the
+# channel that follows, and the rail with the tissue node (shared) and the held sink gate reach every
+# channel.
 REACH = {
-    "settling": ("next",),
+    "reset": ("next",),
+    "wire": ("next",),
+    "cascode_gate": ("next",),
     "vrst": ("next",),
     "shared": ("next", "previous", "far"),
     "sink_gate": ("next", "previous", "far"),
@@ -70,16 +74,25 @@ wrdata {folder}/int.dat v(int,vrst) v(xcas.x) v(xcas.sg)
 alter iint acmag=0
 alter isg acmag=1
 ac dec 10 {start} {stop}
-wrdata {folder}/sink.dat v(int,vrst) v(xcas.sg)"""
+wrdata {folder}/sink.dat v(int,vrst) v(xcas.sg)
+alter isg acmag=0
+alter ivcg acmag=1
+ac dec 10 {start} {stop}
+wrdata {folder}/gate.dat v(int,vrst) v(vcg)"""
 
+# The copies differ by a few microvolts in the next window. The corner's reltol of 1e-3 left that about
+# 5 uV off at ss_hot, so the run tightens reltol and vntol. The operating point fails at ss_cold below a
+# reltol of 3e-5, and between 3e-5 and 1e-5 the next-window figure still moves by about 1.5 uV at ss_hot.
+# A 1 ns step gave the same figures as 2 ns.
 SLOTS_CONTROL = """
+option reltol=3e-5 vntol=1e-8
 optran 1 1 1 0 1u 0
 tran 0.5n {stop} 0 2n
 if $sim_status ne 0
   echo "Error: transient did not run"
   quit 1
 end
-wrdata {folder}/slots.dat v(int_up) v(int_down) v(vrst_up) v(vrst_down) v(xcas_up.sg) v(xcas_down.sg) v(xcas_up.x) v(xcas_down.x)"""
+wrdata {folder}/slots.dat v(int_up) v(int_down) v(vrst_up) v(vrst_down) v(xcas_up.sg) v(xcas_down.sg) v(xcas_up.x) v(xcas_down.x) v(vcg_up) v(vcg_down)"""
 
 
 # RESET
@@ -202,15 +215,16 @@ def sink_gate_residue(cycle, gm_sink, c_int, frequency, rate=RATE_HZ, window=WIN
 
 
 def path_parameters(folder):
-    """Figures of the small-signal deck: wire delay, rail and tissue residuals over the band, and the
-    sink's divider from X to SG and its gm."""
+    """Figures of the small-signal deck: wire delay, rail and tissue residuals over the band, the sink's
+    divider from X to SG and its gm, and the integrator current per volt on the cascode gate."""
     f_drive, drive = _responses(folder / "drive.dat", 2)
     f_own, own = _responses(folder / "own.dat", 1)
     f_wire, wire = _responses(folder / "wire.dat", 1)
     f_int, at_int = _responses(folder / "int.dat", 3)
     f_sink, sink = _responses(folder / "sink.dat", 2)
+    f_gate, gate = _responses(folder / "gate.dat", 2)
     grid = f_drive
-    for other in (f_own, f_wire, f_int, f_sink):
+    for other in (f_own, f_wire, f_int, f_sink, f_gate):
         if not np.array_equal(other, grid):
             raise RuntimeError("the AC sweeps do not share one frequency grid")
 
@@ -224,8 +238,12 @@ def path_parameters(folder):
     gm_sink = -complex(at_frequency(grid, sink[0] / (at_int[0] * sink[1]), BAND_HZ[0]))
     if gm_sink.real <= 0:
         raise RuntimeError(f"the sink shows a transconductance of {gm_sink:.3g} S from its gate")
+    # integrator current per volt on the cascode gate, through W, the wire and the pixel's output
+    gate_admittance = complex(at_frequency(grid, gate[0] / (at_int[0] * gate[1]), GATE_HZ))
     return {
         "wire_tau_s": delay,
+        "gate_conductance_s": gate_admittance.real,
+        "gate_capacitance_f": gate_admittance.imag / (2 * np.pi * GATE_HZ),
         "rail": rail,
         "tissue": tissue,
         "shared": shared,
@@ -243,6 +261,19 @@ def _responses(path, vectors):
     return data[:, 0], [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(vectors)]
 
 
+# CASCODE GATE
+
+def cascode_gate_residue(conductance, capacitance, integral, change, c_int):
+    """Next-window residual through the cascode gate VCG.
+
+    X falls from the last INT value to VDMP at the slot start and kicks VCG through the cascode's
+    drain-gate capacitance. VCG then recovers through its divider during the next window, W follows,
+    and the integrator takes conductance times the area under VCG plus capacitance times its change.
+    integral and change are per volt of the last channel's swing.
+    """
+    return (conductance * integral + capacitance * change) / c_int
+
+
 # TWO SLOTS
 
 def band_change(frequency=BAND_HZ[-1], rate=RATE_HZ):
@@ -257,30 +288,35 @@ def copy_change(time, up, down, at, base=BASE_S):
 
 
 def read_slots(folder):
-    """Time and the eight waves of the two-slot deck's wrdata file."""
-    data = read_table(Path(folder) / "slots.dat", 16)
-    for index in range(1, 8):
+    """Time and the ten waves of the two-slot deck's wrdata file."""
+    data = read_table(Path(folder) / "slots.dat", 20)
+    for index in range(1, 10):
         if not np.array_equal(data[:, 2 * index], data[:, 0]):
             raise RuntimeError("slots.dat holds waves on different time points")
-    return data[:, 0], [data[:, 2 * index + 1] for index in range(8)]
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(10)]
 
 
 def slot_figures(time, waves, divider):
     """Next window, VRST at the next sample and the sink gate's kept charge, per volt of pixel 1's swing.
 
-    waves holds INT, VRST, SG and X of both copies in pairs. The kept SG charge is read in the next
+    waves holds INT, VRST, SG, X and VCG of both copies in pairs. The kept SG charge is read in the next
     slot's gap, where X sits on VDMP in both copies, less what the divider still passes of their small
-    X difference.
+    X difference. The next window's own INT difference resolves only about 2 uV, so it is a check on the
+    cascode gate figure, which takes the robust VCG difference instead.
     """
     time = np.asarray(time, float)
     if time[0] > BASE_S or time[-1] < max(NEXT_S, NEXT_SAMPLE_S):
         raise RuntimeError("the two-slot record does not span both windows and the next sample")
-    integrator_up, integrator_down, vrst_up, vrst_down, gate_up, gate_down, x_up, x_down = waves
+    integrator_up, integrator_down, vrst_up, vrst_down, gate_up, gate_down, x_up, x_down, vcg_up, vcg_down = waves
     swing = copy_change(time, integrator_up - vrst_up, integrator_down - vrst_down, SWING_S)
     if abs(swing) < 1e-3:
         raise RuntimeError(f"pixel 1 swung INT by {swing * 1e3:.3g} mV, too little to refer the residues to")
     held = copy_change(time, gate_up, gate_down, HELD_S) - divider * copy_change(time, x_up, x_down, HELD_S)
+    window = np.linspace(NEXT_START_S, NEXT_S, 501)
+    vcg = np.array([copy_change(time, vcg_up, vcg_down, at) for at in window])
     return {
+        "gate_integral": float(np.sum((vcg[1:] + vcg[:-1]) / 2 * np.diff(window))) / swing,
+        "gate_change": (vcg[-1] - vcg[0]) / swing,
         "swing_v": abs(swing),
         "next": copy_change(time, integrator_up - vrst_up, integrator_down - vrst_down, NEXT_S) / swing,
         "vrst": copy_change(time, vrst_up, vrst_down, NEXT_SAMPLE_S) / swing,
@@ -305,8 +341,9 @@ def amplitude_sum_db(levels):
 
 
 def worst_db(paths, reach=REACH, total=amplitude_sum_db):
-    """Sum of the paths that reach each neighbour, and the largest of those sums. The slot deck shows
-    settling and the shared paths in phase, so the sum is taken in amplitude unless told otherwise."""
+    """Sum of the paths that reach each neighbour, and the largest of those sums. The cascode gate and the
+    shared paths reach the next window in phase in the slot deck, so the sum is taken in amplitude unless
+    told otherwise."""
     sums = {}
     for name, level in paths.items():
         for neighbour in reach[name]:
@@ -330,7 +367,7 @@ def residues(header, netlist, folder):
     spice.run(folder, "crosstalk_paths",
               spice.deck_text("crosstalk, small signal", header, netlist, body["paths"],
                               PATHS_CONTROL.format(folder=folder, start=100, stop=1e9)),
-              ("drive.dat", "own.dat", "wire.dat", "int.dat", "sink.dat"))
+              ("drive.dat", "own.dat", "wire.dat", "int.dat", "sink.dat", "gate.dat"))
     paths = path_parameters(folder)
 
     spice.run(folder, "crosstalk_slots",
@@ -339,12 +376,14 @@ def residues(header, netlist, folder):
     slots = slot_figures(*read_slots(folder), paths["divider"])
 
     sink_gate = sink_gate_residue(slots["cycle"], paths["sink_gm_s"], core["c_int_f"], BAND_HZ)
+    cascode_gate = cascode_gate_residue(paths["gate_conductance_s"], paths["gate_capacitance_f"],
+                                        slots["gate_integral"], slots["gate_change"], core["c_int_f"])
 
     levels = {
         "reset": reset_residue_db(core["r_reset_ohm"], core["r_half_ohm"], core["c_int_f"], core["c_half_f"],
                                   RESET_S),
         "wire": wire_residue_db(paths["wire_tau_s"]),
-        "settling": to_db(max(abs(slots["next"]), 1e-12)),
+        "cascode_gate": to_db(max(abs(cascode_gate), 1e-12)),
         # The slot deck's held sample starts at VRST, so its kick follows pixel 1's whole swing. In the
         # column it follows the change between two samples, which the band's top puts at 1.11 times the
         # amplitude.
@@ -372,7 +411,10 @@ def residues(header, netlist, folder):
         "sink_gate_divider_ratio": paths["divider"],
         "sink_gate_cycle_ratio": slots["cycle"],
         "slot_swing_v": slots["swing_v"],
-        "settling_ratio": slots["next"],
+        "cascode_gate_ratio": cascode_gate,
+        "next_window_ratio": slots["next"],
+        "gate_conductance_us": paths["gate_conductance_s"] * 1e6,
+        "gate_capacitance_pf": paths["gate_capacitance_f"] * 1e12,
         "vrst_next_ratio": slots["vrst"],
     })
     return figures

@@ -106,6 +106,15 @@ def test_sink_gate_residue_of_known_values():
     assert found[1] == pytest.approx(expected / 10, rel=1e-9)
 
 
+# CASCODE GATE
+
+def test_cascode_gate_residue_of_known_values():
+    # 1 uS over 1e-11 V s per volt gives 1e-17 C, and 5 pF over 2e-5 V per volt gives 1e-16 C, on 15 pF
+    found = crosstalk.cascode_gate_residue(1e-6, 5e-12, 1e-11, 2e-5, 15e-12)
+    assert found == pytest.approx((1e-17 + 1e-16) / 15e-12, rel=1e-9)
+    assert crosstalk.cascode_gate_residue(1e-6, 5e-12, -1e-11, -2e-5, 15e-12) == pytest.approx(-found)
+
+
 # TWO SLOTS
 
 def test_band_change_at_the_band_top_and_at_half_the_rate():
@@ -113,8 +122,11 @@ def test_band_change_at_the_band_top_and_at_half_the_rate():
     assert crosstalk.band_change(20e3, 40e3) == pytest.approx(2.0)
 
 
-def slot_waves(swing, next_ratio, vrst_ratio, cycle, x_gap, divider, common=0.0):
-    """Two copies whose INT, VRST, SG and X differ by the given amounts at the deck's reads."""
+GATE_TAU = 1.5e-6
+
+
+def slot_waves(swing, next_ratio, vrst_ratio, cycle, x_gap, divider, common=0.0, gate_kick=-6e-4):
+    """Two copies whose INT, VRST, SG, X and VCG differ by the given amounts at the deck's reads."""
     time = np.linspace(0, crosstalk.SLOTS_STOP_S, 6601)
     def ramp(start, stop, level):
         return level * np.clip((time - start) / (stop - start), 0, 1)
@@ -123,12 +135,13 @@ def slot_waves(swing, next_ratio, vrst_ratio, cycle, x_gap, divider, common=0.0)
     vrst = ramp(crosstalk.NEXT_S, crosstalk.NEXT_SAMPLE_S, vrst_ratio * swing)
     x = ramp(3200e-9, 3300e-9, x_gap)
     gate = divider * x + ramp(3200e-9, 3300e-9, cycle * swing)
+    vcg = np.where(time > 3200e-9, gate_kick * swing * np.exp(-(time - 3200e-9) / GATE_TAU), 0.0)
     drift = common * time / time[-1]
     waves = []
     for sign in (1, -1):
         waves += [0.5 + drift + sign * (integrator + vrst), 0.5 + drift + sign * vrst,
-                  0.85 + drift + sign * gate, 0.52 + drift + sign * x]
-    return time, [waves[0], waves[4], waves[1], waves[5], waves[2], waves[6], waves[3], waves[7]]
+                  0.85 + drift + sign * gate, 0.52 + drift + sign * x, 0.4 + drift + sign * vcg]
+    return time, [waves[index] for index in (0, 5, 1, 6, 2, 7, 3, 8, 4, 9)]
 
 
 @pytest.mark.parametrize("swing", [0.05, -0.05])
@@ -139,11 +152,14 @@ def test_slot_figures_refer_each_read_to_the_swing(swing):
     assert found["next"] == pytest.approx(-5e-4, rel=1e-3)
     assert found["vrst"] == pytest.approx(2e-5, rel=1e-3)
     assert found["cycle"] == pytest.approx(-4e-8, rel=1e-3)
+    start, stop = (np.exp(-(at - 3200e-9) / GATE_TAU) for at in (crosstalk.NEXT_START_S, crosstalk.NEXT_S))
+    assert found["gate_integral"] == pytest.approx(-6e-4 * GATE_TAU * (start - stop), rel=1e-3)
+    assert found["gate_change"] == pytest.approx(-6e-4 * (stop - start), rel=1e-3)
 
 
 def test_slot_figures_swapped_copies_keep_the_ratios():
     time, waves = slot_waves(0.05, -5e-4, 2e-5, -4e-8, 10e-6, 4.8e-4)
-    swapped = [waves[index ^ 1] for index in range(8)]
+    swapped = [waves[index ^ 1] for index in range(10)]
     assert crosstalk.slot_figures(time, swapped, 4.8e-4)["next"] == pytest.approx(-5e-4, rel=1e-3)
 
 
@@ -185,7 +201,7 @@ def test_garbled_tables_fail(tmp_path):
     (tmp_path / "reset_dc.dat").write_text("-1e-4 -0.07\n0 0\n1e-4 abc\n")
     with pytest.raises(RuntimeError):
         crosstalk.core_parameters(tmp_path)
-    for name in ("drive", "own", "wire", "int", "sink"):
+    for name in ("drive", "own", "wire", "int", "sink", "gate"):
         (tmp_path / f"{name}.dat").write_text("100 1 0\n1000 1 0\n")
     with pytest.raises(RuntimeError, match="columns"):
         crosstalk.path_parameters(tmp_path)
@@ -194,10 +210,10 @@ def test_garbled_tables_fail(tmp_path):
 def test_missing_and_garbled_slot_tables_fail(tmp_path):
     with pytest.raises(RuntimeError, match="missing"):
         crosstalk.read_slots(tmp_path)
-    (tmp_path / "slots.dat").write_text(" ".join(["0"] * 14) + "\n")
+    (tmp_path / "slots.dat").write_text(" ".join(["0"] * 16) + "\n")
     with pytest.raises(RuntimeError, match="columns"):
         crosstalk.read_slots(tmp_path)
-    (tmp_path / "slots.dat").write_text(" ".join(["0", "nan"] * 8) + "\n")
+    (tmp_path / "slots.dat").write_text(" ".join(["0", "nan"] * 10) + "\n")
     with pytest.raises(RuntimeError, match="finite"):
         crosstalk.read_slots(tmp_path)
 
@@ -214,5 +230,6 @@ def test_unequal_grids_fail(tmp_path):
     write("wire", 1, 1.01)
     write("int", 3)
     write("sink", 2)
+    write("gate", 2)
     with pytest.raises(RuntimeError, match="grid"):
         crosstalk.path_parameters(tmp_path)
