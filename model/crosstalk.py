@@ -80,12 +80,7 @@ alter ivcg acmag=1
 ac dec 10 {start} {stop}
 wrdata {folder}/gate.dat v(int,vrst) v(vcg)"""
 
-# The copies differ by a few microvolts in the next window. The corner's reltol of 1e-3 left that about
-# 5 uV off at ss_hot, so the run tightens reltol and vntol. The operating point fails at ss_cold below a
-# reltol of 3e-5, and between 3e-5 and 1e-5 the next-window figure still moves by about 1.5 uV at ss_hot.
-# A 1 ns step gave the same figures as 2 ns.
 SLOTS_CONTROL = """
-option reltol=3e-5 vntol=1e-8
 optran 1 1 1 0 1u 0
 tran 0.5n {stop} 0 2n
 if $sim_status ne 0
@@ -297,12 +292,14 @@ def read_slots(folder):
 
 
 def slot_figures(time, waves, divider):
-    """Next window, VRST at the next sample and the sink gate's kept charge, per volt of pixel 1's swing.
+    """Cascode gate over the next window, VRST at the next sample and the sink gate's kept charge, per volt
+    of pixel 1's swing.
 
     waves holds INT, VRST, SG, X and VCG of both copies in pairs. The kept SG charge is read in the next
     slot's gap, where X sits on VDMP in both copies, less what the divider still passes of their small
-    X difference. The next window's own INT difference resolves only about 2 uV, so it is a check on the
-    cascode gate figure, which takes the robust VCG difference instead.
+    X difference. The next window's own INT difference moved by about 5 uV with the solver tolerances at
+    ss_hot, against a residue near 6 uV, while the VCG difference stayed within 0.01 uV, so the cascode
+    gate path is read from VCG.
     """
     time = np.asarray(time, float)
     if time[0] > BASE_S or time[-1] < max(NEXT_S, NEXT_SAMPLE_S):
@@ -318,7 +315,6 @@ def slot_figures(time, waves, divider):
         "gate_integral": float(np.sum((vcg[1:] + vcg[:-1]) / 2 * np.diff(window))) / swing,
         "gate_change": (vcg[-1] - vcg[0]) / swing,
         "swing_v": abs(swing),
-        "next": copy_change(time, integrator_up - vrst_up, integrator_down - vrst_down, NEXT_S) / swing,
         "vrst": copy_change(time, vrst_up, vrst_down, NEXT_SAMPLE_S) / swing,
         "cycle": held / swing,
     }
@@ -412,7 +408,6 @@ def residues(header, netlist, folder):
         "sink_gate_cycle_ratio": slots["cycle"],
         "slot_swing_v": slots["swing_v"],
         "cascode_gate_ratio": cascode_gate,
-        "next_window_ratio": slots["next"],
         "gate_conductance_us": paths["gate_conductance_s"] * 1e6,
         "gate_capacitance_pf": paths["gate_capacitance_f"] * 1e12,
         "vrst_next_ratio": slots["vrst"],

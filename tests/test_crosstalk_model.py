@@ -149,7 +149,6 @@ def test_slot_figures_refer_each_read_to_the_swing(swing):
     time, waves = slot_waves(swing, -5e-4, 2e-5, -4e-8, 10e-6, 4.8e-4, common=3e-3)
     found = crosstalk.slot_figures(time, waves, 4.8e-4)
     assert found["swing_v"] == pytest.approx(0.05, rel=1e-6)
-    assert found["next"] == pytest.approx(-5e-4, rel=1e-3)
     assert found["vrst"] == pytest.approx(2e-5, rel=1e-3)
     assert found["cycle"] == pytest.approx(-4e-8, rel=1e-3)
     start, stop = (np.exp(-(at - 3200e-9) / GATE_TAU) for at in (crosstalk.NEXT_START_S, crosstalk.NEXT_S))
@@ -160,7 +159,9 @@ def test_slot_figures_refer_each_read_to_the_swing(swing):
 def test_slot_figures_swapped_copies_keep_the_ratios():
     time, waves = slot_waves(0.05, -5e-4, 2e-5, -4e-8, 10e-6, 4.8e-4)
     swapped = [waves[index ^ 1] for index in range(10)]
-    assert crosstalk.slot_figures(time, swapped, 4.8e-4)["next"] == pytest.approx(-5e-4, rel=1e-3)
+    straight, turned = crosstalk.slot_figures(time, waves, 4.8e-4), crosstalk.slot_figures(time, swapped, 4.8e-4)
+    for name in ("vrst", "cycle", "gate_integral", "gate_change"):
+        assert turned[name] == pytest.approx(straight[name], rel=1e-9)
 
 
 def test_slot_figures_refuse_a_short_record_and_no_swing():
