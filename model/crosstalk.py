@@ -233,12 +233,13 @@ def path_parameters(folder):
     gm_sink = -complex(at_frequency(grid, sink[0] / (at_int[0] * sink[1]), BAND_HZ[0]))
     if gm_sink.real <= 0:
         raise RuntimeError(f"the sink shows a transconductance of {gm_sink:.3g} S from its gate")
-    # integrator current per volt on the cascode gate, through W, the wire and the pixel's output
-    gate_admittance = complex(at_frequency(grid, gate[0] / (at_int[0] * gate[1]), GATE_HZ))
+    # Integrator current per volt on the cascode gate, through W, the wire and the pixel's output. Its
+    # real part grows as f squared above the band (the wire pole), so the conductance is read low.
+    gate_admittance = gate[0] / (at_int[0] * gate[1])
     return {
         "wire_tau_s": delay,
-        "gate_conductance_s": gate_admittance.real,
-        "gate_capacitance_f": gate_admittance.imag / (2 * np.pi * GATE_HZ),
+        "gate_conductance_s": complex(at_frequency(grid, gate_admittance, BAND_HZ[0])).real,
+        "gate_capacitance_f": complex(at_frequency(grid, gate_admittance, GATE_HZ)).imag / (2 * np.pi * GATE_HZ),
         "rail": rail,
         "tissue": tissue,
         "shared": shared,
