@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import noise, spice
+from model import crosstalk, noise, spice
 from model.timing import CHANNELS, HALF_PERIOD_S, MODES
 
 STEP_V = 5e-3
@@ -17,6 +17,8 @@ HARMONICS = range(2, 6)
 PROBE_HZ = 1e4
 SPREAD_SEED = 11
 SPREAD_PIXELS = 16
+CROSSTALK_FIGURES = ("reset_tau_s", "wire_db", "cascode_gate_db", "vrst_db", "shared_db", "sink_gate_db", "next_db",
+                     "previous_db", "worst_db")
 POWER_GROUPS = ("pixel_w", "bias_pixel_rail_w", "bias_base_rail_w", "buffers_w")
 FIT_DEGREE = 4
 SAMPLES_BEFORE_STEP = 2
@@ -260,6 +262,7 @@ def main():
         found = parameters(folder)
         figures = gains(found)
         data = noise.simulate(header, netlist, folder)
+        residues = crosstalk.residues(header, netlist, folder)
         measured = transistor_gain(header, netlist, folder)
     except (RuntimeError, KeyError, ValueError) as error:
         sys.exit(f"model: {error}")
@@ -292,6 +295,9 @@ def main():
         print(f"{mode}_noise_uvrms = {total * 1e6:.4g}")
     print(f"lfp_noise_uvrms = {noise_figures['record']['lfp'] * 1e6:.4g}")
 
+    for name in CROSSTALK_FIGURES:
+        print(f"crosstalk_{name} = {residues[name]:.4g}")
+
     print(f"transistor_gain_db = {measured:.4g}")
     print(f"gain_error_db = {agreement_db(figures['step_gain_db'], measured):.4g}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
@@ -302,7 +308,7 @@ def main():
             mode, grid, *data, kelvin, ci=found[f"{mode}_ci_f"], hold=found[f"{mode}_hold_f"]))}
     (folder / "model_parameters.json").write_text(json.dumps(
         {"corner": os.environ.get("SIGNOFF_CORNER", ""), "parameters": found, "figures": figures,
-         "transistor_gain_db": measured, "noise": noise_figures, "spectra": spectra}, indent=1, default=float))
+         "transistor_gain_db": measured, "noise": noise_figures, "spectra": spectra, "crosstalk": residues}, indent=1, default=float))
 
 
 if __name__ == "__main__":

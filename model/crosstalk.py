@@ -1,4 +1,3 @@
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -353,7 +352,7 @@ def residues(header, netlist, folder):
     """Record-mode residual of a full-scale channel in the others by each path, in dB, with the figures
     behind them. Each path comes from block simulations at the corner of the header."""
     folder = Path(folder)
-    body = {name: (ROOT / f"benches/crosstalk_{name}.sp").read_text().split("\n", 1)[1]
+    body = {name: (ROOT / f"benches/model/crosstalk_{name}.sp").read_text().split("\n", 1)[1]
             for name in ("core", "paths", "slots")}
 
     spice.run(folder, "crosstalk_core",
@@ -415,18 +414,3 @@ def residues(header, netlist, folder):
     })
     return figures
 
-
-def main():
-    header, netlist, folder = spice.corner_files()
-    try:
-        figures = residues(header, netlist, folder)
-    except RuntimeError as error:
-        sys.exit(str(error))
-    print("note: model figures from block simulations of the schematic cells and the extracted core")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    print(f"cpu_s = {spice.cpu_seconds():.1f}")
-
-
-if __name__ == "__main__":
-    main()
