@@ -30,20 +30,27 @@ meas tran out4_b find v(out4) at=$&tb
 meas tran out5_a find v(out5) at=$&ta
 meas tran out5_b find v(out5) at=$&tb
 meas tran out8_a find v(out8) at=$&ta
-meas tran out8_b find v(out8) at=$&tb
-meas tran tissue_a find v(tissue) at=$&ta
-meas tran tissue_b find v(tissue) at=$&tb
 let own = abs(out4_b - out4_a)
 let next_db = 20 * log10(max(abs(out5_b - out5_a), 1e-9) / own)
 let previous_db = 20 * log10(max(abs(out3_b - out3_a), 1e-9) / own)
 let worst_db = max(next_db, previous_db)
 print own next_db previous_db worst_db
 
-* COMMON PART
-* Every channel sees the tissue node move through the reference electrode; channel 8 is four slots away.
-let far_db = 20 * log10(max(abs(out8_b - out8_a), 1e-9) / own)
+* FAR CHANNEL AND DROOP
+* Channel 8 is sampled at every frame start, so it is read just before two of its own samples, and its
+* droop is read from 3 us after a sample, when its buffer has settled from the sampling pedestal, to
+* just before the next one.
+meas tran f5 when v(frame)=0.6 rise=6
+let tc = f6 - 1.2u
+let td = f5 + 3u
+meas tran out8_c find v(out8) at=$&tc
+meas tran out8_d find v(out8) at=$&td
+let far_db = 20 * log10(max(abs(out8_c - out8_a), 1e-9) / own)
+let droop_uv = (out8_c - out8_d) * 1e6
+meas tran tissue_a find v(tissue) at=$&ta
+meas tran tissue_b find v(tissue) at=$&tb
 let tissue_step_uv = (tissue_b - tissue_a) * 1e6
-print far_db tissue_step_uv
+print far_db droop_uv tissue_step_uv
 shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 .end

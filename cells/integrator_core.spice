@@ -25,23 +25,25 @@ XM5 CIBT PARK_ON VRST VSS sg13_lv_nmos w=6u l=0.13u ng=2
 XM6 CIBT PARK_ON_N VRST VDD sg13_lv_pmos w=9u l=0.13u ng=2
 
 * SAMPLING SWITCHES
-* 6.8 kOhm at worst (ss_cold), so 8.5 ns against 1.25 pF in fast mode
+* NMOS-led, 10 kOhm at VRST and 13 kOhm 150 mV above it at ss_cold, so 16 ns at worst against
+* 1.26 pF in fast mode. The PMOS stays narrow, because its gate and n-well leak into CH at ff_hot
+* (18 pA at 6 um against 5 pA at 2 um).
 XM7 INT SMP_ON1 CH1 VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XM8 INT SMP_ON_N1 CH1 VDD sg13_lv_pmos w=6u l=0.13u ng=2
+XM8 INT SMP_ON_N1 CH1 VDD sg13_lv_pmos w=2u l=0.13u ng=2
 XM9 INT SMP_ON2 CH2 VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XM10 INT SMP_ON_N2 CH2 VDD sg13_lv_pmos w=6u l=0.13u ng=2
+XM10 INT SMP_ON_N2 CH2 VDD sg13_lv_pmos w=2u l=0.13u ng=2
 XM11 INT SMP_ON3 CH3 VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XM12 INT SMP_ON_N3 CH3 VDD sg13_lv_pmos w=6u l=0.13u ng=2
+XM12 INT SMP_ON_N3 CH3 VDD sg13_lv_pmos w=2u l=0.13u ng=2
 XM13 INT SMP_ON4 CH4 VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XM14 INT SMP_ON_N4 CH4 VDD sg13_lv_pmos w=6u l=0.13u ng=2
+XM14 INT SMP_ON_N4 CH4 VDD sg13_lv_pmos w=2u l=0.13u ng=2
 XM15 INT SMP_ON5 CH5 VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XM16 INT SMP_ON_N5 CH5 VDD sg13_lv_pmos w=6u l=0.13u ng=2
+XM16 INT SMP_ON_N5 CH5 VDD sg13_lv_pmos w=2u l=0.13u ng=2
 XM17 INT SMP_ON6 CH6 VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XM18 INT SMP_ON_N6 CH6 VDD sg13_lv_pmos w=6u l=0.13u ng=2
+XM18 INT SMP_ON_N6 CH6 VDD sg13_lv_pmos w=2u l=0.13u ng=2
 XM19 INT SMP_ON7 CH7 VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XM20 INT SMP_ON_N7 CH7 VDD sg13_lv_pmos w=6u l=0.13u ng=2
+XM20 INT SMP_ON_N7 CH7 VDD sg13_lv_pmos w=2u l=0.13u ng=2
 XM21 INT SMP_ON8 CH8 VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XM22 INT SMP_ON_N8 CH8 VDD sg13_lv_pmos w=6u l=0.13u ng=2
+XM22 INT SMP_ON_N8 CH8 VDD sg13_lv_pmos w=2u l=0.13u ng=2
 
 * HOLD CAPACITORS
 * 1.5 pF units, bottom plates on VSS

@@ -36,6 +36,7 @@ CI_GAP = 8.0
 CI_X = 128.0
 CI_Y = 66.0
 SWITCH_Y = 40.0
+SWITCH_P_FINGER = 1.0  # narrow PMOS: its gate and n-well leak into CH at ff_hot
 RESET_Y = 49.0
 VSS_RAIL = (37.2, 37.8)  # Metal1
 VDD_RAIL = (46.0, 46.6)  # Metal3
@@ -195,7 +196,7 @@ def channel(cell, k):
     cx = k * HOLD_PITCH
     nx, px = cx + 9.0, cx + 17.0
     n_strips, _ = mos(cell, nx, SWITCH_Y, 2.0, 2, False, f"SMP_ON{k}", "odd up")
-    p_strips, _ = mos(cell, px, SWITCH_Y, 3.0, 2, True, f"SMP_ON_N{k}", "odd up")
+    p_strips, _ = mos(cell, px, SWITCH_Y, SWITCH_P_FINGER, 2, True, f"SMP_ON_N{k}", "odd up")
 
     # bodies
     tx, ty = tap(cell, cx + 6.5, SWITCH_Y + 0.6, True)
@@ -216,7 +217,7 @@ def channel(cell, k):
     label(cell, 1, f"CH{k}", middle + 1.0, sum(bar) / 2)
 
     # INT: middle strips up to the spine
-    for strip, top in ((n_strips[1], SWITCH_Y + 2.0), (p_strips[1], SWITCH_Y + 3.0)):
+    for strip, top in ((n_strips[1], SWITCH_Y + 2.0), (p_strips[1], SWITCH_Y + SWITCH_P_FINGER)):
         metal(cell, 1, strip - 0.08, top, strip + 0.08, SPINE[1])
         metal(cell, 1, strip - 0.2, SPINE[0] - 0.05, strip + 0.2, SPINE[1] + 0.05)
         metal(cell, 2, strip - 0.2, SPINE[0] - 0.05, strip + 0.2, SPINE[1] + 0.05)

@@ -131,6 +131,7 @@ signoff/integrator_core.toml):
 | IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2) | device models, cap_cmim, rppd, rhigh, cparasitic, Rparasitic |
 | Python 3 with numpy, scipy, matplotlib, pytest, gdstk | noise folding, measurements, plots, the core's layout, tests |
 | KLayout, Magic and Netgen (through `signoff`) | DRC, extraction and LVS of the drawn core |
+| OpenROAD flow scripts under `$FLOW_HOME` (ihp-sg13g2 platform), Yosys, OpenROAD, OpenSTA, KLayout | the sequencer from RTL to a routed layout, timed at the slow and fast corners |
 
 ## Layout of the project
 
@@ -140,10 +141,11 @@ signoff/integrator_core.toml):
 | layout/ | the gdstk script of the drawn integrator core (`make layout`, GDS under build/gds) and its plot |
 | rtl/ | the sequencer and its one-vector wrapper for d_cosim |
 | tb/ | the sequencer's self-checking testbench and its reset test (`python3 -m sim.sequencer_bench`) |
-| benches/ | ngspice decks: column, gain, crosstalk, hpf, buffer, noise, headroom, far_channel, power_up, out_int, vrst_settling, core_fast_match |
-| model/ | noise folding through the integration and the sampling, the far-channel tone fit, plots |
+| benches/ | ngspice decks: column, gain, crosstalk, hpf, buffer, noise, headroom, far_channel, power_up, out_int, vrst_settling, core_fast_match; benches/model holds the block decks of the column model and its record-mode run |
+| model/ | the column model (`python3 -m model.column`: gain chain, gm spread, Ci ratio, kT/C and noise folding, residual crosstalk, THD), its long records (`make records`), the far-channel tone fit, plots |
+| flow/ | the sequencer's run through the stock OpenROAD flow and its timing at the slow and fast corners (`python3 -m flow.run`) |
 | sizing/ | the gm/ID sweep (`make gmid`, written under build/gmid) |
 | sim/ | writes a bench deck that plain ngspice runs at one corner (`make sim`), the crossing corners (`make crossings`), the sequencer bench, the CPU time report and the results table above |
 | signoff/ | the sign-off configurations of the column and of the drawn core, the locked limits and the list of open items |
 | tests/ | pytest tests of the project's Python, and the planted faults under tests/faults |
-| doc/ | design review table, design notes |
+| doc/ | datasheet, design review table, design notes |

@@ -323,3 +323,81 @@ buffers on a 160 um square die at 42% utilisation.
 - **OpenROAD's GUI writes a runtime folder under /tmp** when it saves the flow's images. The script points
   XDG_RUNTIME_DIR into the run folder.
 - The flow has no derate of its own, so HOLD_SLACK_MARGIN of 0.1 ns stands in for it during repair.
+
+
+## Column model
+
+The model bench (`python3 -m model.column`) simulates the blocks at the corner and builds the record and fast
+gains from them: the gate share of the electrode signal (AC of one pixel behind its electrode), the pixel's
+current into INT against its gate (DC sweep with the wire, the cascode and the sink), the INT capacitance
+while integrating and while sampling in both modes and the hold capacitance (AC of the extracted core with
+its switches in each state), and the hold buffer's transfer (DC sweep). A third block deck draws the
+transconductance of sixteen pixels with device mismatch at one fixed seed. The same command runs the noise
+deck, the crosstalk block decks and a 102.5 us record-mode run of the whole column, whose 5 mV step on
+channel 4 it compares with the model's own reading of the same step.
+
+- **The model read 0.74 dB over the transistors at tt.** The buffer's DC sweep was read with its swept
+  source as the output, which gave a buffer gain of 1.036 instead of 0.972. The reader now takes the sweep
+  and the output columns that wrdata writes.
+- **A read after a single sample carried a tenth of the sampling pedestal.** The first record deck stepped
+  channel 4 after one sample from reset, and the model, which had no pedestal, was 0.20 dB over the
+  transistors at tt. Each sample adds the switch's pedestal to the held value with the hold memory, so a
+  read one sample after reset holds (1 + m) times less of it than a read three samples later. The deck now
+  reads two samples before and two after the step, which leaves 0.8% of a pedestal, and the model reads
+  the same samples. The agreement is 0.08 to 0.17 dB over the corners, with the model above the
+  transistors at every corner.
+- **The integrator deck lost its operating point at ss_cold** after it moved from the record sampling state
+  straight to the fast sampling state, and only the transient fallback found one. The fast states now start
+  from the open state, as the record states do, and every corner converges.
+- The model's fast-to-record difference (0.08 to 0.09 dB) is the Ci ratio alone. The transistors' difference
+  is up to 0.18 dB, so about 0.1 dB comes from the window, the wire and the switches, which the model does
+  not hold.
+
+## Crosstalk paths in the model
+
+`model/crosstalk.py` estimates each path into the next and the previous channel from three block decks: an
+operating point and AC run of the extracted core (reset residue), a small-signal run of two pixels on the
+shared rail with the wire and cascode (wire settling, rail and tissue, the cascode and sink gates), and a
+two-slot transient of the base with two copies of a full-scale step (VRST and the charge kept on the cascode
+and sink gates). The in-phase sum gives -64.9 to -65.7 dB in the next channel over the corners, against the
+crosstalk bench's -65.0 dB at ff_hot before the sampling switches were narrowed.
+
+- **The crosstalk moved to -65 dB after the bias generator and buffers were merged,** which the previous
+  pass left untraced. The 5 pF on VCG, added for the divider noise, holds the charge that the X jump at each
+  slot start couples through the cascode's drain-gate capacitance (about 30 uV for a 47 mV swing, decaying
+  in about 1.45 us). W follows VCG back during the next window, and the wire capacitance delivers that
+  charge to the next channel, at about -76.5 dB, in phase with the rail and tissue paths (-68.6 dB). A 20 pF
+  VCG put this path at -101 dB in the model at tt, but the crosstalk bench at ff_hot then read -71.7 dB in
+  the next channel against -79.2 dB with 5 pF and the same -68.1 dB in the previous one, so VCG stays at
+  5 pF.
+- **The difference of the next window's INT between the two copies was not resolved at the corner's
+  tolerance** (it moved by about 5 uV with reltol at ss_hot, against a residue near 6 uV). The path is read
+  from the VCG difference, which stays within 0.01 uV, times the AC admittance from VCG into the integrator.
+- **The first sink-gate read showed 4.4 uV of kept charge that was not there.** Its baseline was taken after
+  the step, while X sat on VDMP, which shows about 23 kOhm to the gap current. With the baseline before the
+  step the kept charge is about -2e-8 per volt (-98 to -110 dB), so the held sink gate of the first column
+  is not a path in this design.
+- **A reset sweep of +-200 uA did not reach +-150 mV** at tt and ff, where the reset switch is 70 to 215 Ohm.
+  The sweep is +-3 mA.
+- The model's far-channel figure (rail and tissue, -68.5 dB at tt) is about 3 dB under the far-channel
+  block bench (-65.3 dB). The difference is not traced.
+
+## Hold droop
+
+Channel 8 moved by -54.7 dB of channel 4's full-scale step between reads that straddle its own sample at
+ff_hot. A block deck of the hold node at ff_hot showed 11 pA flowing into it, nearly all from the PMOS
+sampling switch: its gate at VDD tunnels into the CH diffusion through the thin oxide (about 10 pA) and its
+n-well junction adds about 8 pA, while the NMOS half takes 1.3 pA out and the buffer gate 2.7 pA. The PMOS
+only helps at the top of the window, where the NMOS runs out of overdrive at ss_cold.
+
+- **Fix: the PMOS half of each sampling switch is 2 um instead of 6 um,** in the schematic and in the drawn
+  core. The switch's leakage at ff_hot falls from 17.6 to 4.9 pA (block deck), and its on-resistance at
+  ss_cold rises from 3.5 to 10 kOhm at VRST and from 4.7 to 13 kOhm 150 mV above it, 16 ns against 1.26 pF
+  at worst in fast mode, which still settles in ten time constants. The drawn core passes DRC and LVS with
+  the narrower device, and its INT capacitance that does not halve falls from 261 to 246 fF
+  (`signoff run signoff/integrator_core.toml`, 2026-12-22).
+- With the narrower PMOS the NMOS's charge injection is no longer balanced, so the sampling pedestal grows
+  to about -1.3 mV at ff_hot. The channel buffer follows that step with a slow tail and is still 0.13 mV
+  short 0.65 us after the sample ends, so a read 1 us after a frame start mistook the buffer's settling for
+  droop. The crosstalk bench now reads channel 8 just before two of its own samples (far_db) and its droop
+  from 3 us after a sample to just before the next (droop_uv).
