@@ -8,7 +8,7 @@ ROOT := $(CURDIR)
 
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all rtl gmid layout sim test clean crossings records
+.PHONY: all rtl gmid layout sim test clean crossings records datasheet
 
 all: rtl layout
 
@@ -81,3 +81,11 @@ crossings: rtl layout $(PYTHON)
 # the model bench of the last sign-off run left at each corner. Run outside CI.
 records: $(PYTHON)
 	$(PYTHON) -m model.records build/signoff/column/spec/model build/records doc/noise_spectrum.png
+
+# DATASHEET
+# The characteristics table and the gain plot from the last sign-off run of the column, named by RUN
+# (for example RUN="signoff run at 1234abc").
+datasheet: $(PYTHON)
+	test -n "$(RUN)" || { echo "name the sign-off run: make datasheet RUN=..."; exit 1; }
+	$(PYTHON) -m sim.characteristics build/signoff/column/spec "$(RUN)" doc/datasheet.md
+	$(PYTHON) -m model.datasheet_plots build/signoff/column/spec doc/gain_corners.png

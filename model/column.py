@@ -190,18 +190,26 @@ def mismatch_header(text, seed=SPREAD_SEED):
 
 # BLOCK SIMULATIONS
 
+def fast_variant(text):
+    """The integrator deck in fast mode: its fast parameter set and its record tables renamed."""
+    if text.count(".param fast=0\n") != 1 or text.count("wrdata record_") != 3:
+        raise RuntimeError("the integrator deck has no single fast parameter or not three record tables")
+    return text.replace(".param fast=0\n", ".param fast=1\n").replace("wrdata record_", "wrdata fast_")
+
+
 def simulate_blocks(header, netlist, folder):
-    runs = {
-        "model_pixel": ("benches/model/pixel.sp", header, ("pixel_transfer.dat", "pixel_input.dat")),
-        "model_integrator": ("benches/model/integrator.sp", header,
-                             tuple(f"{mode}_{state}.dat" for mode in MODES for state in ("integrate", "open", "sample"))
-                             + ("buffer_transfer.dat", "supply_power.txt")),
-    }
+    """The block decks at the corner. Each mode of the integrator deck starts from its own operating point,
+    because an operating point reached from the other mode's switch states failed at ss_cold."""
+    integrator = spice.bench_text("benches/model/integrator.sp", header, netlist)
+    states = ("integrate", "open", "sample")
+    spice.run(folder, "model_pixel", spice.bench_text("benches/model/pixel.sp", header, netlist),
+              ("pixel_transfer.dat", "pixel_input.dat"))
+    spice.run(folder, "model_integrator", integrator,
+              tuple(f"record_{state}.dat" for state in states) + ("buffer_transfer.dat", "supply_power.txt"))
+    spice.run(folder, "model_integrator_fast", fast_variant(integrator), tuple(f"fast_{state}.dat" for state in states))
     spread_header = folder / "spread_header.spice"
     spread_header.write_text(mismatch_header(Path(header).read_text()))
-    runs["model_spread"] = ("benches/model/spread.sp", spread_header, ("spread.dat",))
-    for name, (deck, corner, written) in runs.items():
-        spice.run(folder, name, spice.bench_text(deck, corner, netlist), written)
+    spice.run(folder, "model_spread", spice.bench_text("benches/model/spread.sp", spread_header, netlist), ("spread.dat",))
 
 
 def transistor_gain(header, netlist, folder):

@@ -129,3 +129,11 @@ def test_supply_power_reads_each_group(tmp_path):
     table.write_text("pixel_w = 7.1e-06\n")
     with pytest.raises(RuntimeError, match="bias_pixel_rail_w"):
         column.supply_power(table)
+
+
+def test_fast_variant_sets_the_mode_and_renames_the_tables():
+    deck = ".param fast=0\nwrdata record_integrate.dat x\nwrdata record_open.dat x\nwrdata record_sample.dat x\n"
+    fast = column.fast_variant(deck)
+    assert ".param fast=1\n" in fast and "record_" not in fast and fast.count("wrdata fast_") == 3
+    with pytest.raises(RuntimeError):
+        column.fast_variant(deck.replace(".param fast=0\n", ""))

@@ -1,5 +1,7 @@
-* model integrator: INT capacitance while integrating and while sampling, both modes, and the hold buffer's transfer
+* model integrator: INT capacitance while integrating and while sampling, and the hold buffer's transfer
 .param vdd=1.2 vddp=1.8
+* The model runs this deck once in each mode, with fast at 1 and the record_ tables renamed for fast mode.
+.param fast=0
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -54,15 +56,15 @@ cout7 out7 0 2p
 cout8 out8 0 2p
 
 * SWITCH STATES
-* Record mode integrating: INT joined, HALF joined, PARK and every SMP open.
+* Integrating: INT joined, HALF joined in record mode or PARK closed in fast mode, every SMP open.
 vint_on int_on 0 {vdd}
 vint_on_n int_on_n 0 0
 vdmp_on dmp_on 0 0
 vdmp_on_n dmp_on_n 0 {vdd}
-vhalf_on half_on 0 {vdd}
-vhalf_on_n half_on_n 0 0
-vpark_on park_on 0 0
-vpark_on_n park_on_n 0 {vdd}
+vhalf_on half_on 0 {vdd*(1-fast)}
+vhalf_on_n half_on_n 0 {vdd*fast}
+vpark_on park_on 0 {vdd*fast}
+vpark_on_n park_on_n 0 {vdd*(1-fast)}
 vsmp_on4 smp_on4 0 0
 vsmp_on_n4 smp_on_n4 0 {vdd}
 
@@ -102,7 +104,7 @@ let bias_base_rail_w = i(vbias_supply) * v(vdd)
 let buffers_w = i(vbuffer_supply) * v(vdd)
 print pixel_w bias_pixel_rail_w bias_base_rail_w buffers_w > supply_power.txt
 
-* record: integrating, sampling with SMP4 open, sampling with SMP4 closed
+* integrating, sampling with SMP4 open, sampling with SMP4 closed
 ac lin 1 10k 10k
 wrdata record_integrate.dat v(int,vrst)
 alter vint_on dc=0
@@ -115,28 +117,6 @@ alter vsmp_on4 dc=$high
 alter vsmp_on_n4 dc=0
 ac lin 1 10k 10k
 wrdata record_sample.dat v(int,vrst)
-
-* fast: the same with HALF open and CIB parked, from the open state
-alter vsmp_on4 dc=0
-alter vsmp_on_n4 dc=$high
-alter vhalf_on dc=0
-alter vhalf_on_n dc=$high
-alter vpark_on dc=$high
-alter vpark_on_n dc=0
-ac lin 1 10k 10k
-wrdata fast_open.dat v(int,vrst)
-alter vsmp_on4 dc=$high
-alter vsmp_on_n4 dc=0
-ac lin 1 10k 10k
-wrdata fast_sample.dat v(int,vrst)
-alter vsmp_on4 dc=0
-alter vsmp_on_n4 dc=$high
-alter vint_on dc=$high
-alter vint_on_n dc=0
-alter vdmp_on dc=0
-alter vdmp_on_n dc=$high
-ac lin 1 10k 10k
-wrdata fast_integrate.dat v(int,vrst)
 
 dc vbuffer -0.25 0.25 2m
 wrdata buffer_transfer.dat v(buffer_out) v(buffer_in)
