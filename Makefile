@@ -78,9 +78,10 @@ crossings: rtl layout $(PYTHON)
 
 # LONG RECORDS
 # One-second noise records, the full-scale sweep and THD over amplitude from the model parameters that
-# the model bench of the last sign-off run left at each corner. Run outside CI.
+# the model bench of the last sign-off run left at each corner, with their table in the datasheet. Run
+# outside CI.
 records: $(PYTHON)
-	$(PYTHON) -m model.records build/signoff/column/spec/model build/records doc/noise_spectrum.png
+	$(PYTHON) -m model.records build/signoff/column/spec/model build/records doc/noise_spectrum.png doc/datasheet.md
 
 # DATASHEET
 # The characteristics table and the gain plot from the last sign-off run of the column, named by RUN

@@ -23,54 +23,54 @@ design does about it, and the bench, row or run that covers it. Typical results 
      - X dumps into its own node VDMP, driven apart from VRST. VRST is a follower with a 50 ns time
        constant. The select moves after INT opens.
      - crosstalk bench, both neighbours (row crosstalk); gain bench (row gain_fast_match)
-     - Crosstalk -65.0 dB at worst (ff_hot) and -76.1 dB at tt; fast-to-record difference 0.184 dB at worst (ss_hot), both from the sign-off run named in the second table
+     - Met: crosstalk -68.1 dB at worst (ff_hot, previous channel) and -77.1 dB at tt; fast-to-record difference 0.176 dB at worst (ss_hot), both from the signoff run at c7ae37a
    * - R2
      - The hold buffer's input range could not cover the integrator window at ff_hot.
      - serious
      - hv NMOS shunt, input device with its body on its source, VRST from a replica of that input device.
      - buffer bench at VRST and VRST +- 150 mV (row buffer_stability); column bench with full-scale steps
        of both signs (rows function, function_mismatch)
-     - Worst phase margin 58.4 degrees (ff_hot); all eight channels follow steps of both signs at every corner and in five mismatch samples (the sign-off run named in the second table)
+     - Met: worst phase margin 58.4 degrees (ff_hot); all eight channels follow steps of both signs at every corner and in five mismatch samples (signoff run at c7ae37a)
    * - R3
      - The bridges give 0 V at the operating point, which was an illegal state, and a failed operating point
        would fall back silently to a transient.
      - serious
      - The all-zero sequencer vector is the legal reset state. Every deck refuses an operating point that
        converged only through the transient fallback.
-     - rows function_typical and function; row sequencer_reset (not built yet)
-     - Every transient deck runs optran 1 1 1 0 1u 0, so an operating point that only the transient fallback finds stops the run, and the noise bench exits on it; the column starts from the all-zero vector; row sequencer_reset is not built yet
+     - rows function_typical and function; row sequencer_reset (Icarus reset test)
+     - Met: every transient deck and every model block deck refuses an operating point that only the transient fallback finds; the column starts from the all-zero vector; no sequencer output is X or Z during or after reset (row sequencer_reset, 0 outputs, signoff run at c7ae37a)
    * - R4
      - A fixed VC2 left M1 in triode at ss_cold.
      - serious
      - VC2 comes from a replica of M2 under a 0.25 V drop from VDDP.
      - gain bench prints M1's source-drain voltage (rows gain_record and function at ss_cold)
-     - Record gain 19.16 dB at ss_cold with M1 at 0.261 V of source-drain voltage; function met at ss_cold (the sign-off run named in the second table)
+     - Met: record gain 19.16 dB at ss_cold; M1 keeps at least 0.26 V of source-drain voltage, and function is met at ss_cold (signoff run at c7ae37a)
    * - R5
      - The gain centre left out the input attenuation and the follower's body effect.
      - serious
      - C1 is 3 pF, the buffer input has its body on its source, gm is about 61 uS, and the centre is
        19.6 dB at OUT.
-     - row gain_record at every corner; row model_gain (not built yet)
-     - Record gain 19.45 dB at tt, 17.52 dB at ss_hot and 21.08 dB at ff_cold (the sign-off run named in the second table); row model_gain not built yet
+     - row gain_record at every corner; row model_gain (model bench against a record-mode run of the column)
+     - Met: record gain 19.45 dB at tt, 17.53 dB at ss_hot and 21.09 dB at ff_cold; the model, which counts the input attenuation and the buffer gain from block simulations, is 0.09 to 0.17 dB over the transistors at every corner (signoff run at c7ae37a)
    * - R6
      - The sink and its gate filter broke the noise budget at ss_hot.
      - serious
      - Sink W x L of 45 um2 or more at gm/ID of 8 or less, gate filter at 30 Hz or less with 10 pF or more.
      - noise bench (rows noise_record and noise_fast) at every corner
-     - Met: record noise 9.16 uVrms at tt and 11.11 at ss_hot, fast noise 10.09 at worst, after the noise referral was corrected and VRST and the buffers were quietened (R11); the VRST part stays over its budget line at ss_hot (the sign-off run named in the second table)
+     - Met: record noise 9.15 uVrms at tt and 11.11 at ss_hot, fast noise 10.09 at worst, after the noise referral was corrected and VRST and the buffers were quietened (R11); the VRST part stays over its budget line at ss_hot (signoff run at c7ae37a)
    * - R7
      - A shared pixel rail couples every channel through gm R.
      - serious
      - Every whole-column bench holds a 4.4 Ohm shared VDDP section with 0.5 Ohm taps.
      - column, gain and crosstalk benches (row crosstalk)
-     - Met within the crosstalk figure above; the far-channel block bench puts the shared rail's flat coupling at -65 dB (row far_channel)
+     - Met within the crosstalk figure above; the far-channel block bench puts the shared rail's flat coupling at -65.3 dB at worst (row far_channel), and the model's rail and tissue path at -68.5 to -69.5 dB
    * - R8
      - CI would take 30 to 40 minutes.
      - serious
      - Whole-column runs are kept to the rows that need them, and the CPU time of one ss_cold run and of the
        whole CI run are written in the README.
      - CI's own time, printed by the CI script
-     - The sign-off of both configurations took 937 s on 8 cores, and its ngspice runs 118.3 core-minutes (signoff run at 84ca111); the clean-clone CI run of 3effe3c took 809 s and 100.0 core-minutes
+     - Met: the sign-off of both configurations took about 15 minutes on 8 cores, and its simulations 110.3 core-minutes with the model bench, the sequencer bench and the flow (signoff run at c7ae37a)
    * - minor
      - A 0 to 10 mV crosstalk step pushes INT 126 mV off centre.
      - minor
@@ -100,7 +100,7 @@ design does about it, and the bench, row or run that covers it. Typical results 
      - minor
      - Kept under 0.3 pF in the schematic.
      - row gain_fast_match
-     - 261 fF at worst on the extracted core with the X node and the OUT_INT gate (ss_cold, row core_int_fixed), and a fast-to-record difference of 0.184 dB at worst in the column (the sign-off run named in the second table)
+     - 246 fF at worst on the extracted core with the X node and the OUT_INT gate (ss_cold, row core_int_fixed), and a fast-to-record difference of 0.176 dB at worst in the column (signoff run at c7ae37a)
    * - C1
      - After power-up the pixel gates take minutes to reach their bias when cold, since the pseudo-resistor
        conducts in subthreshold.
@@ -114,21 +114,22 @@ design does about it, and the bench, row or run that covers it. Typical results 
      - The drawn core has its own configuration of kind analog with DRC, LVS and the extracted core's
        fast-to-record bench, and every column row simulates the extracted core.
      - signoff/integrator_core.toml (rows core_fast_match and core_int_fixed); the column's rows
-     - Zero DRC errors, an LVS match, and 0.091 dB at worst (the core's sign-off run named in the second table)
+     - Met: zero DRC errors, an LVS match, and 0.082 dB at worst (the core's signoff run at c7ae37a)
    * - C3
      - STROBE marks OUT_INT valid while it is still changing, and nothing reads OUT_INT.
      - serious
      - The falling edge of STROBE is the sampling point. RST closes 6.2 to 7.7 ns after SMP opens over corners, so INT still holds at that edge.
      - out_int bench (rows out_int_at_strobe and out_int_at_strobe_mismatch, R12 in the second table)
-     - Met: 0.139 mV at worst over the corners
+     - Met: 0.54 mV at worst over the corners (ff_hot), up from 0.14 mV once the sampling switches' PMOS was narrowed against the hold droop (signoff run at c7ae37a)
 
 Review of the revision after the first column
 =============================================
 
 The revision that followed the first column (noise referral, quiet VRST and buffers, power-up reset,
 OUT_INT stage, far channels, drawn core, CI time) was reviewed in the same way by a reviewer with no part
-in it. The table keeps its findings. Results are from the `signoff run` of both configurations on main at commit 84ca111 (2026-12-22, 8 cores) on the schematic with the extracted integrator
-core, unless a row names another run.
+in it. The table keeps its findings. Results are from the `signoff run` of both configurations on main at
+commit c7ae37a (2026-12-22, 8 cores) on the schematic with the extracted integrator core, unless a row names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +157,7 @@ core, unless a row names another run.
        which halved their CPU time, and the column deck reads one frame after each step. Every bench prints
        its own CPU time, and CI prints them by bench with their sum.
      - CI's own output
-     - 118.3 core-minutes of simulation and 937 s on 8 cores for both configurations (signoff run at 84ca111)
+     - Met: 110.3 core-minutes of simulation and about 15 minutes on 8 cores for both configurations, with the model bench, the sequencer bench and the flow added
    * - R11
      - The 3 uV VRST line sat under two white floors, the follower's noise bandwidth and the unfiltered GX
        node, with the buffer line near 4.4 uV.
@@ -165,7 +166,7 @@ core, unless a row names another run.
        (near 20 kHz), and the follower runs at 12 uA with a lead network. The channel buffers' input
        devices are 8 um by 2 um with 4 pF on OUT.
      - rows noise_record and noise_fast with their printed parts; row vrst_settling
-     - Record-mode noise 8.02 to 11.11 uVrms and fast-mode noise 7.49 to 10.09 uVrms over the corners (worst ss_hot). The VRST part is 2.50 to 4.51 uVrms, over its 4.0 uVrms line at ss_hot (listed as open), the buffer part 2.02 to 3.38 uVrms, and VRST settles in 31.0 to 44.5 ns
+     - Met for the rows: record-mode noise 8.02 to 11.11 uVrms and fast-mode noise 7.49 to 10.09 uVrms over the corners (worst ss_hot), and VRST settles in 37.1 to 47.5 ns. Not met: the VRST part is 4.51 uVrms at ss_hot against its 4.0 uVrms line (listed as open with four attempts)
    * - R12
      - OUT_INT within 1 mV of another channel's output was below two buffers' untrimmed offset.
      - moderate
@@ -173,7 +174,7 @@ core, unless a row names another run.
        same INT, read by a DC sweep of that stage in the same run, so the mismatch draw is the same. The
        ninth stage is its own 8 uA cell.
      - rows out_int_at_strobe (every corner) and out_int_at_strobe_mismatch (five samples)
-     - 0.059 to 0.139 mV over the corners, and 0.088 to 0.119 mV over five mismatch samples at tt
+     - Met: 0.23 to 0.54 mV over the corners, and 0.37 to 0.39 mV over five mismatch samples at tt
    * - R13
      - Growing the ninth buffer with the others would raise the fast-mode residual through its gate charge.
      - moderate
@@ -181,7 +182,7 @@ core, unless a row names another run.
        counts its gate at its bootstrapped value and the X node in the capacitance on INT that does not
        halve.
      - rows crosstalk and gain_fast_match on the extracted core; rows core_fast_match and core_int_fixed
-     - In the column, crosstalk -65.0 dB at worst (ff_hot) and a fast-to-record difference of 0.184 dB at worst (ss_hot). On the core alone, 0.091 dB at worst (ff_hot) and 261 fF of capacitance on INT that does not halve (ss_cold)
+     - Met: in the column, crosstalk -68.1 dB at worst (ff_hot) and a fast-to-record difference of 0.176 dB at worst (ss_hot). On the core alone, 0.082 dB at worst (ff_hot) and 246 fF of capacitance on INT that does not halve (ss_cold)
    * - minor
      - At ss_cold a reset finger carries only 20 to 40 nA, so reset must hold 0.1 to 0.2 ms there.
      - minor
@@ -206,17 +207,82 @@ core, unless a row names another run.
      - minor
      - The core bench reads each level after four samples of its own.
      - row core_fast_match
-     - 0.091 dB at worst (ff_hot)
+     - 0.082 dB at worst (ff_hot)
    * - minor
      - Coupling from the INT spine into a hold node must stay under 0.5 fF.
      - minor
      - Each sampling switch contacts its INT and CH strips on opposite ends, and a VSS shield stands between
        hold plates.
      - extraction of the drawn core
-     - 0.12 fF from INT into each hold node (signoff extract of the drawn core, 2026-12-22)
+     - Met: 0.084 fF at most from INT into a hold node (extraction of the drawn core in the signoff run at c7ae37a)
    * - minor
      - The cascode gate VCG carries about 70 nV per root hertz from its bare divider.
      - minor
      - 5 pF on VCG puts the divider's noise above 130 kHz.
      - noise rows
      - in the pixel, wire and sink part of the noise rows
+
+Findings of the benches after the revision
+==========================================
+
+The column's own benches and the column model found the following after the revision. They were not
+part of either review, and each is kept with the test or run that covers it. Results are from the signoff
+run at c7ae37a unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 15 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in this design
+     - Covered by
+     - Result
+   * - B1
+     - Channel 8's hold capacitor drooped by 0.18 mV a frame at ff_hot, nearly all from the PMOS half of its
+       sampling switch (gate tunnelling and n-well junction into CH).
+     - moderate
+     - The PMOS half of every sampling switch is 2 um instead of 6 um, in the schematic and the drawn core.
+     - crosstalk bench, far_db and droop_uv (printed, no row); core DRC and LVS
+     - Fixed: -19 to +22 uV over a frame and -70.3 to -85.0 dB read fresh sample to fresh sample; crosstalk
+       -68.1 dB at worst. The OUT_INT error rose to 0.54 mV at worst (row out_int_at_strobe, at most 1 mV)
+   * - B2
+     - The 5 pF on VCG carries each slot's end value into the next channel's window through the cascode's
+       drain-gate capacitance (about -76 dB in the model).
+     - minor
+     - None. A 20 pF VCG made the next channel worse in the crosstalk bench at ff_hot (-71.7 dB against
+       -79.2 dB) and left the previous one at -68.1 dB, so VCG stays at 5 pF.
+     - model bench, crosstalk_cascode_gate_db; row crosstalk
+     - Open as a path, inside the crosstalk row (-68.1 dB at worst against -60 dB)
+   * - B3
+     - The model's first agreement reading took the step one sample after reset, where a tenth of the
+       sampling pedestal stays in the difference.
+     - moderate
+     - The model's record-mode deck reads two samples before and two after the step, and the model reads the
+       same samples.
+     - row model_gain
+     - Met: 0.09 to 0.17 dB at every corner
+   * - B4
+     - The model's integrator deck found its fast-mode operating point at ss_cold only through the transient
+       fallback when it came from the record-mode switch states.
+     - moderate
+     - Each mode of the deck starts from its own operating point.
+     - model bench at ss_cold (rows model_gain and thd)
+     - Fixed: every corner converges without the fallback
+   * - B5
+     - The architecture's port table has FRAME high while channel 1 integrates; the sequencer holds it high for
+       the whole of pixel 1's slot.
+     - minor
+     - The slot is kept, because the benches time their reads from FRAME's rising edge and a mode change takes
+       effect there. The datasheet gives FRAME as the RTL drives it.
+     - row sequencer_bench
+     - 0 mismatches against the reference model of the timing table
+   * - B6
+     - The crosstalk model's far-channel figure (-68.5 dB at tt) is about 3 dB under the far-channel block
+       bench, and its in-phase next-channel sum (-65.4 dB) over the crosstalk bench's next channel (-76.5 dB or
+       less).
+     - minor
+     - None; the model's figures are estimates and are printed, not judged.
+     - model bench (crosstalk figures); rows crosstalk and far_channel
+     - Not traced. The rows on the transistors are met (-68.1 and -65.3 dB)

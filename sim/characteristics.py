@@ -22,15 +22,24 @@ ROWS = [
     ("Record-mode power", "power", "uW", TRANSISTORS),
     ("Worst follower phase margin", "buffer_stability", "deg", TRANSISTORS),
     ("OUT_INT error at the falling edge of STROBE", "out_int_at_strobe", "mV", TRANSISTORS),
+    ("OUT_INT error at the falling edge of STROBE, mismatch", "out_int_at_strobe_mismatch", "mV", TRANSISTORS),
+    ("Channels that follow full-scale steps of both signs", "function", "channels", TRANSISTORS),
+    ("Channels that follow full-scale steps, mismatch", "function_mismatch", "channels", TRANSISTORS),
     ("VRST settling to 1% of its kick", "vrst_settling", "ns", TRANSISTORS),
     ("Pixel cascode M2 source-drain voltage", "headroom_pixel", "V", TRANSISTORS),
     ("Wire cascode source-drain voltage", "headroom_cascode", "V", TRANSISTORS),
     ("Sink drain-source voltage", "headroom_sink", "V", TRANSISTORS),
     ("Gate error after power-up reset", "power_up_gates", "mV", TRANSISTORS),
+    ("Channels that follow a step in the first frames after power-up", "power_up_channels", "channels", TRANSISTORS),
     ("Record gain spread, sigma/mean", "gain_spread", "", TRANSISTORS),
     ("Pixel minus sink current, three sigma", "pixel_sink_spread", "nA", TRANSISTORS),
     ("THD at 5 mVpp", "thd", "dB", "model"),
     ("Model record gain minus transistor record gain", "model_gain", "dB", "model against transistors"),
+    ("Sequencer testbench mismatches", "sequencer_bench", "", "RTL in Icarus, no corner"),
+    ("Sequencer outputs unknown after reset", "sequencer_reset", "", "RTL in Icarus, no corner"),
+    ("Sequencer routing violations", "flow_route", "", "stock OpenROAD flow, no corner"),
+    ("Sequencer worst slack, slow corner, 5% derate", "flow_slack_slow", "ns", "OpenSTA on the routed sequencer, its own corner"),
+    ("Sequencer worst slack, fast corner, 5% derate", "flow_slack_fast", "ns", "OpenSTA on the routed sequencer, its own corner"),
 ]
 
 # label, path in model_parameters.json, scale, unit
@@ -96,19 +105,26 @@ def table(spec, run):
     for label, row, unit, source in ROWS:
         values = found.get(row, [])
         corners = spread_text(values)
-        samples = [value for where, value in values if "sample" in where]
+        samples = [value for where, value in values if "sample" in where and " of " not in where]
+        statistics = [(where, value) for where, value in values if " of " in where]
+        if statistics:
+            where = statistics[0][0]
+            numbers = [value for _, value in statistics]
+            if len(numbers) == 1:
+                lines.append(f"| {label} | | {number(numbers[0])} | | {unit} | {where} | {source} | {run} |")
+            else:
+                lines.append(f"| {label} | {number(min(numbers))} | | {number(max(numbers))} | {unit} | {where}, "
+                             f"as its bounds | {source} | {run} |")
+            continue
         if corners is None and samples:
-            lines.append(f"| {label} | | {number(samples[0])} | | {unit} | {len(samples)} mismatch samples at tt, "
-                         f"as one statistic | {source} | {run} |")
+            lines.append(f"| {label} | {number(min(samples))} | | {number(max(samples))} | {unit} | "
+                         f"{len(samples)} samples at tt | {source} | {run} |")
             continue
         if corners is None:
             lines.append(f"| {label} | | | | {unit} | not run | {source} | see the open items |")
             continue
         low, typical, high, span = corners
         lines.append(f"| {label} | {number(low)} | {number(typical)} | {number(high)} | {unit} | {span} | {source} | {run} |")
-        if samples:
-            lines.append(f"| {label}, mismatch | {number(min(samples))} | | {number(max(samples))} | {unit} | "
-                         f"{len(samples)} samples at tt | {source} | {run} |")
 
     data = {}
     for corner in CORNERS:

@@ -4,6 +4,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+LOGIC = ("sequencer", "flow")
 
 
 def rows(config="signoff/column.toml"):
@@ -48,8 +49,12 @@ def table(values_path, run, config="signoff/column.toml", schematic="schematic")
         where, value, netlist = pick
         if len(found[row["name"]]) > 1 and all(item[1] == value for item in found[row["name"]]):
             where = f"all {len(found[row['name']])} runs"
-        netlist = schematic if netlist == "schematic" else netlist
-        source = {"noise": f"{netlist} .noise folded by the model", "model": "model"}.get(row["figure"].split(".")[0], netlist)
+        netlist = {"schematic": schematic, "layout": "extracted core"}.get(netlist, netlist)
+        bench = row["figure"].split(".")[0]
+        source = {"noise": f"{netlist} .noise folded by the model", "model": "model",
+                  "sequencer": "RTL in Icarus", "flow": "routed sequencer (OpenROAD, OpenSTA)"}.get(bench, netlist)
+        if bench in LOGIC:
+            where = "no corner"
         stretch = " (stretch)" if row.get("stretch") else ""
         lines.append(f"| {row['name']}{stretch} | {limit(row)} | {value:.4g} | {where} | {source} | {run} |")
     return "\n".join(lines)

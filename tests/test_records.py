@@ -52,3 +52,13 @@ def test_missing_or_garbled_parameters_fail(tmp_path):
     path.write_text(json.dumps({"parameters": {}}))
     with pytest.raises(RuntimeError, match="lacks"):
         records.load(path)
+
+
+def test_records_table_goes_between_its_markers(tmp_path):
+    page = tmp_path / "datasheet.md"
+    page.write_text(f"a\n{records.BEGIN}\nold\n{records.END}\nb\n")
+    records.write_table(page, "| new |")
+    assert page.read_text() == f"a\n{records.BEGIN}\n| new |\n{records.END}\nb\n"
+    page.write_text("none\n")
+    with pytest.raises(RuntimeError):
+        records.write_table(page, "| new |")

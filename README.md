@@ -20,62 +20,69 @@ each result onto its own hold capacitor and returns eight held channels at 40 kS
 ## Results
 
 The tables below were written by `sim/results_table.py` from the `spec/values.csv` files of the
-`signoff run` of both configurations on main at commit 84ca111 (2026-12-22, 8 cores). The commits after it
-change how the far-channel fit reads its table and how the noise command reads its in-band load (the same
-noise figures at tt and ss_hot), the open items and the documents, not a circuit or a deck.
-The column's rows run the schematic of every block with the integrator core extracted from its drawn layout
-(C only); the core's own rows run the extracted core alone. The noise rows are .noise estimates of that
-netlist, folded by the Python model through the integration window and the sampling, and they exclude the
-electrode's own thermal noise. The last line of the column's run is SIGNOFF OPEN, because the rows of the
-column model and of the sequencer's bench and flow are not built yet (each is on `signoff/pending`). The
-core's run ends in SIGNOFF PASS. Only SIGNOFF PASS is signed off.
+`signoff run` of both configurations on main at commit c7ae37a (2026-12-22, 8 cores). Both runs end in
+SIGNOFF PASS. The column's rows run the schematic of every block with the integrator core extracted from
+its drawn layout (C only); the core's own rows run the extracted core alone. The noise rows are .noise
+estimates of that netlist, folded by the column model through the integration window and the sampling, and
+they exclude the electrode's own thermal noise. The model rows compare the model, built from block
+simulations at each corner, with a record-mode run of the whole column at the same corner. The sequencer's
+rows come from its testbench and reset test in Icarus and from its run through the kit's stock OpenROAD
+flow, timed in OpenSTA at the slow and at the fast corner with a 5% derate. One item stays open on
+`signoff/pending`, the VRST part of the record-mode noise at ss_hot against its budget line, which no row
+of the specification fails on. The [datasheet](doc/datasheet.md) gives every characteristic with its
+minimum, typical and maximum.
 
 | row | limit | worst | corner | source | run |
 |---|---|---|---|---|---|
-| gain_record | at least 17 and at most 22 dB | 17.52 | ss_hot | schematic, extracted core | signoff run at 84ca111 |
-| gain_fast_match | at most 0.3 dB | 0.1841 | ss_hot | schematic, extracted core | signoff run at 84ca111 |
-| noise_record | at most 15 uVrms | 11.11 | ss_hot | schematic, extracted core .noise folded by the model | signoff run at 84ca111 |
-| noise_fast | at most 20 uVrms | 10.09 | ss_hot | schematic, extracted core .noise folded by the model | signoff run at 84ca111 |
-| crosstalk | at most -60 dB | -65.04 | ff_hot | schematic, extracted core | signoff run at 84ca111 |
-| hp_corner | at most 2 Hz | 0.5418 | ff_hot | schematic, extracted core | signoff run at 84ca111 |
-| power | at most 130 uW | 129 | tt | schematic, extracted core | signoff run at 84ca111 |
-| model_gain | at most 0.5 dB | not run | | | see signoff/pending |
-| function_typical | at least 8 channels | 8 | tt | schematic, extracted core | signoff run at 84ca111 |
-| function | at least 8 channels | 8 | all 5 runs | schematic, extracted core | signoff run at 84ca111 |
-| function_mismatch | at least 8 channels | 8 | all 5 runs | schematic, extracted core | signoff run at 84ca111 |
-| buffer_stability | at least 45 deg | 58.43 | ff_hot | schematic, extracted core | signoff run at 84ca111 |
-| sequencer_bench | at most 0 mismatches | not run | | | see signoff/pending |
-| sequencer_reset | at most 0 outputs | not run | | | see signoff/pending |
-| flow_route | at most 0 violations | not run | | | see signoff/pending |
-| flow_slack_slow | at least 0 ns | not run | | | see signoff/pending |
-| flow_slack_fast | at least 0 ns | not run | | | see signoff/pending |
-| noise_lfp (stretch) | at most 50 uVrms | 32.08 | ff_hot | schematic, extracted core .noise folded by the model | signoff run at 84ca111 |
-| thd | at most -40 dB | not run | | | see signoff/pending |
-| headroom_pixel | at least 0.12 V | 0.2633 | ss_hot | schematic, extracted core | signoff run at 84ca111 |
-| headroom_pixel_crossing | at least 0.12 V | 0.1489 | ss_cold vdd=1.26 | schematic, extracted core | signoff run at 84ca111 |
-| headroom_cascode | at least 0.12 V | 0.2045 | ss_cold | schematic, extracted core | signoff run at 84ca111 |
-| headroom_sink | at least 0.25 V | 0.3277 | ff_hot | schematic, extracted core | signoff run at 84ca111 |
-| headroom_sink_crossing | at least 0.25 V | 0.3278 | ff_hot vdd=1.14 | schematic, extracted core | signoff run at 84ca111 |
-| pixel_sink_spread (stretch) | at most 228 nA | 131.9 | tt, 3sigma of 5 samples | schematic, extracted core | signoff run at 84ca111 |
-| gain_spread (stretch) | at most 0.023 sigma/mean | 0.01318 | tt, sigma/mean of 5 samples | schematic, extracted core | signoff run at 84ca111 |
-| far_channel | at most -60 dB | -65.27 | ss_hot | schematic, extracted core | signoff run at 84ca111 |
-| power_up_gates | at most 1 mV | 0.4933 | ss_cold | schematic, extracted core | signoff run at 84ca111 |
-| power_up_channels | at least 8 channels | 8 | ss_cold | schematic, extracted core | signoff run at 84ca111 |
-| out_int_at_strobe | at most 1 mV | 0.1389 | ff_hot | schematic, extracted core | signoff run at 84ca111 |
-| out_int_at_strobe_mismatch | at most 1 mV | 0.1193 | tt sample 4 | schematic, extracted core | signoff run at 84ca111 |
-| vrst_settling | at most 50 ns | 44.5 | ss_cold | schematic, extracted core | signoff run at 84ca111 |
+| gain_record | at least 17 and at most 22 dB | 17.53 | ss_hot | schematic, extracted core | signoff run at c7ae37a |
+| gain_fast_match | at most 0.3 dB | 0.1758 | ss_hot | schematic, extracted core | signoff run at c7ae37a |
+| noise_record | at most 15 uVrms | 11.11 | ss_hot | schematic, extracted core .noise folded by the model | signoff run at c7ae37a |
+| noise_fast | at most 20 uVrms | 10.09 | ss_hot | schematic, extracted core .noise folded by the model | signoff run at c7ae37a |
+| crosstalk | at most -60 dB | -68.06 | ff_hot | schematic, extracted core | signoff run at c7ae37a |
+| hp_corner | at most 2 Hz | 0.5418 | ff_hot | schematic, extracted core | signoff run at c7ae37a |
+| power | at most 130 uW | 129 | tt | schematic, extracted core | signoff run at c7ae37a |
+| model_gain | at most 0.5 dB | 0.169 | ff_hot | model | signoff run at c7ae37a |
+| function_typical | at least 8 channels | 8 | tt | schematic, extracted core | signoff run at c7ae37a |
+| function | at least 8 channels | 8 | all 5 runs | schematic, extracted core | signoff run at c7ae37a |
+| function_mismatch | at least 8 channels | 8 | all 5 runs | schematic, extracted core | signoff run at c7ae37a |
+| buffer_stability | at least 45 deg | 58.43 | ff_hot | schematic, extracted core | signoff run at c7ae37a |
+| sequencer_bench | at most 0 mismatches | 0 | no corner | RTL in Icarus | signoff run at c7ae37a |
+| sequencer_reset | at most 0 outputs | 0 | no corner | RTL in Icarus | signoff run at c7ae37a |
+| flow_route | at most 0 violations | 0 | no corner | routed sequencer (OpenROAD, OpenSTA) | signoff run at c7ae37a |
+| flow_slack_slow | at least 0 ns | 0.257 | no corner | routed sequencer (OpenROAD, OpenSTA) | signoff run at c7ae37a |
+| flow_slack_fast | at least 0 ns | 0.1093 | no corner | routed sequencer (OpenROAD, OpenSTA) | signoff run at c7ae37a |
+| noise_lfp (stretch) | at most 50 uVrms | 32.08 | ff_hot | schematic, extracted core .noise folded by the model | signoff run at c7ae37a |
+| thd (stretch) | at most -40 dB | -42.8 | ss_cold | model | signoff run at c7ae37a |
+| headroom_pixel | at least 0.12 V | 0.2633 | ss_hot | schematic, extracted core | signoff run at c7ae37a |
+| headroom_pixel_crossing | at least 0.12 V | 0.1489 | ss_cold vdd=1.26 | schematic, extracted core | signoff run at c7ae37a |
+| headroom_cascode | at least 0.12 V | 0.2045 | ss_cold | schematic, extracted core | signoff run at c7ae37a |
+| headroom_sink | at least 0.25 V | 0.3277 | ff_hot | schematic, extracted core | signoff run at c7ae37a |
+| headroom_sink_crossing | at least 0.25 V | 0.3278 | ff_hot vdd=1.14 | schematic, extracted core | signoff run at c7ae37a |
+| pixel_sink_spread (stretch) | at most 228 nA | 131.9 | tt, 3sigma of 5 samples | schematic, extracted core | signoff run at c7ae37a |
+| gain_spread (stretch) | at most 0.023 sigma/mean | 0.01317 | tt, sigma/mean of 5 samples | schematic, extracted core | signoff run at c7ae37a |
+| far_channel | at most -60 dB | -65.29 | ss_hot | schematic, extracted core | signoff run at c7ae37a |
+| power_up_gates | at most 1 mV | 0.4933 | ss_cold | schematic, extracted core | signoff run at c7ae37a |
+| power_up_channels | at least 8 channels | 8 | ss_cold | schematic, extracted core | signoff run at c7ae37a |
+| out_int_at_strobe | at most 1 mV | 0.5354 | ff_hot | schematic, extracted core | signoff run at c7ae37a |
+| out_int_at_strobe_mismatch | at most 1 mV | 0.3859 | tt sample 3 | schematic, extracted core | signoff run at c7ae37a |
+| vrst_settling | at most 50 ns | 47.5 | ss_hot | schematic, extracted core | signoff run at c7ae37a |
 
 | row | limit | worst | corner | source | run |
 |---|---|---|---|---|---|
-| core_fast_match | at most 0.3 dB | 0.09112 | ff_hot | extracted core | signoff run at 84ca111 |
-| core_int_fixed | at most 300 fF | 261.1 | ss_cold | extracted core | signoff run at 84ca111 |
+| core_fast_match | at most 0.3 dB | 0.08184 | ff_hot | extracted core | signoff run at c7ae37a |
+| core_int_fixed | at most 300 fF | 245.9 | ss_cold | extracted core | signoff run at c7ae37a |
 
 The column's own rows cover headroom at the corners and at two supply crossings, the far-channel residual
 from a block bench, the power-up reset, the settling of OUT_INT and of VRST, and the spread over mismatch
 samples (two stretch rows, printed only). `make crossings` runs each block's short bench at the crossings
 that the corners leave out; its record is in doc/design_notes.md.
 
-That run took 937 s on 8 cores for both configurations, and its ngspice runs added up to 118.3 core-minutes of CPU (whole-column benches: gain 35.6, column 35.3, crosstalk 23.3; the far-channel block bench 14.5; everything else 9.7), as `sim/cpu_time.py` reads them from each run's own cpu_s figure. One ss_cold column run (116 us simulated) took 216 s of CPU and one ss_cold gain run (202.5 us) 419 s while eight runs shared the cores. `.ci/run` prints the same table by bench, their sum, and the CPU time of all its test processes, so a 2-core machine needs about four times the wall time. The clean-clone run of `.ci/run` on commit 3effe3c (2026-12-22, 8 cores, empty HOME) gave the same values.csv files, took 809 s in all, and summed 100.0 core-minutes of ngspice CPU.
+That run took about 15 minutes on 8 cores for the column (839 s of it in the rows), with the core's run beside it, and its simulations added up to 110.3
+core-minutes of CPU (whole-column benches: column 29.3, gain 25.4, crosstalk 17.7; the model bench 13.4 with
+its record-mode column run; the far-channel block bench 13.2; the drawn core's bench 2.6; the sequencer flow
+1.7; everything else 7.2), as `sim/cpu_time.py` reads them from each run's own cpu_s figure. `.ci/run`
+prints the same table by bench, their sum, and the CPU time of all its test processes, so a 2-core machine
+needs about four times the wall time.
 
 ![Column at typical](doc/column_waveforms.png) ![Drawn integrator core](doc/integrator_core_layout.png)
 
@@ -103,10 +110,10 @@ spine in the middle, and the eight hold capacitors with a dummy at each end belo
 | VDUMP | supply | tied to VDD | pixel dump rail, kept apart so its current can be seen |
 | VSS | ground | 0 | |
 
-Output offsets are untrimmed. Each channel's output keeps 9% of its previous sample in record mode and 17%
-in fast mode (schematic, integrator_core block deck run by hand on 2026-12-21), so a step settles to 0.1%
-three or more frames later. Record-mode power at tt is 129.0 uW against the specification's 130 uW
-(schematic with the extracted core, signoff run at 84ca111).
+Output offsets are untrimmed. Each channel's output keeps 9.0% of its previous sample in record mode and
+16.5% in fast mode (model block simulations of the extracted core, signoff run at c7ae37a), so a step
+settles to 0.1% three or more frames later. Record-mode power at tt is 129.0 uW against the specification's
+130 uW (schematic with the extracted core, signoff run at c7ae37a).
 
 ## Use
 
@@ -115,11 +122,16 @@ Set-up and the column at typical (writes `doc/column_waveforms.png`):
     make sim
 
 The tests (pytest, then the whole sign-off, `signoff run` on signoff/column.toml and on
-signoff/integrator_core.toml):
+signoff/integrator_core.toml), whose last lines must read SIGNOFF PASS:
 
     make test
 
-`.ci/run` does both set-up and tests on a fresh machine.
+`.ci/run` does both set-up and tests on a fresh machine. After a sign-off run, outside CI, the model's long
+records at each corner (ten one-second noise records, the full-scale sweep and THD over amplitude, written to
+build/records with their table and plot in the datasheet) and the datasheet's characteristics and gain plot:
+
+    make records
+    make datasheet RUN="signoff run at <commit>"
 
 ## Tools
 

@@ -401,3 +401,13 @@ only helps at the top of the window, where the NMOS runs out of overdrive at ss_
   short 0.65 us after the sample ends, so a read 1 us after a frame start mistook the buffer's settling for
   droop. The crosstalk bench now reads channel 8 just before two of its own samples (far_db) and its droop
   from 3 us after a sample to just before the next (droop_uv).
+- The signoff run at c7ae37a reads far_db at -70.3 to -85.0 dB and droop_uv at -19 to +22 uV over the
+  corners. The crosstalk row moved from -65.0 to -68.1 dB at worst (ff_hot, previous channel), with the
+  next channel at -76.5 to -92.7 dB.
+- The larger pedestal also kicks INT when SMP opens at the falling edge of STROBE, so the OUT_INT error
+  against its settled value rose from 0.06 to 0.14 mV to 0.23 to 0.54 mV over the corners (row
+  out_int_at_strobe, at most 1 mV).
+- The crosstalk model's in-phase sum still gives -64.9 to -65.7 dB in the next channel, nearly all from the
+  shared rail and tissue node, while the bench reads -76.5 dB or less there after the change. The model's
+  previous-channel figure (-68.4 to -69.2 dB) matches the bench's worst (-68.1 dB at ff_hot). Which part of
+  the next-channel path cancels in the column is not traced.
