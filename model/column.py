@@ -29,12 +29,17 @@ SPECTRUM_POINTS = 300
 
 # READERS
 
-def pixel_transfer(path):
-    """Gate offset from VB (V) and current into INT (A) of the selected pixel, from its DC sweep."""
-    data = noise.read_table(path, 2)
+def sweep(path, width):
+    """The swept value and the first vector of a DC sweep's wrdata table."""
+    data = noise.read_table(path, width)
     if len(data) < FIT_DEGREE + 2 or np.any(np.diff(data[:, 0]) <= 0):
         raise RuntimeError(f"{path} is not a rising sweep of enough points")
     return data[:, 0], data[:, 1]
+
+
+def pixel_transfer(path):
+    """Gate offset from VB (V) and current into INT (A) of the selected pixel, from its DC sweep."""
+    return sweep(path, 2)
 
 
 def gate_share(path):
@@ -62,10 +67,7 @@ def capacitance(path, frequency=PROBE_HZ):
 
 def buffer_transfer(path):
     """Input offset from VRST and output voltage of the hold buffer, from its DC sweep."""
-    data = noise.read_table(path, 4)
-    if len(data) < FIT_DEGREE + 2 or np.any(np.diff(data[:, 0]) <= 0):
-        raise RuntimeError(f"{path} is not a rising sweep of enough points")
-    return data[:, 0], data[:, 1]
+    return sweep(path, 4)
 
 
 def supply_power(path):

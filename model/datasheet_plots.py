@@ -1,4 +1,3 @@
-import csv
 import json
 import re
 import sys
@@ -9,20 +8,15 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from sim.characteristics import row_values  # noqa: E402
+
 CORNERS = ("ss_hot", "ss_cold", "tt", "ff_hot", "ff_cold")
 GAIN_LIMITS_DB = (17, 22)
 
 
 def corner_values(values_path, row):
     """A row's value at each plain corner of a sign-off run's values.csv."""
-    values_path = Path(values_path)
-    if not values_path.exists():
-        raise RuntimeError(f"{values_path} is missing: run the sign-off first")
-    found = {}
-    with open(values_path, newline="") as handle:
-        for entry in csv.DictReader(handle):
-            if entry["row"] == row and entry["where"] in CORNERS:
-                found[entry["where"]] = float(entry["value"])
+    found = {where: value for where, value in row_values(values_path).get(row, []) if where in CORNERS}
     missing = [corner for corner in CORNERS if corner not in found]
     if missing:
         raise RuntimeError(f"{values_path} has no {row} at {', '.join(missing)}")
