@@ -259,7 +259,7 @@ run at c7ae37a unless a row names another run.
      - The model's first agreement reading took the step one sample after reset, where a tenth of the
        sampling pedestal stays in the difference.
      - moderate
-     - The model's record-mode deck reads two samples before and two after the step, and the model reads the
+     - The model's record-mode deck reads two samples before the step and one after, and the model reads the
        same samples.
      - row model_gain
      - Met: 0.09 to 0.17 dB at every corner

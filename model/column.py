@@ -22,7 +22,7 @@ CROSSTALK_FIGURES = ("reset_tau_s", "wire_db", "cascode_gate_db", "vrst_db", "sh
 POWER_GROUPS = ("pixel_w", "bias_pixel_rail_w", "bias_base_rail_w", "buffers_w")
 FIT_DEGREE = 4
 SAMPLES_BEFORE_STEP = 2
-SAMPLES_AFTER_STEP = 2
+SAMPLES_AFTER_STEP = 1
 SPECTRUM_LOW_HZ = 0.5
 SPECTRUM_POINTS = 300
 
@@ -128,7 +128,7 @@ def held(values, share):
 def step_gain(current, buffer, share_gate, window, capacitance_f, share, step=STEP_V,
               before=SAMPLES_BEFORE_STEP, after=SAMPLES_AFTER_STEP):
     """Gain of the record deck's reading: the output after two samples from reset against the output after
-    two more samples of the stepped input. The gate falls with the electrode node, as in the column's decks."""
+    one more sample of the stepped input. The gate falls with the electrode node, as in the column's decks."""
     bias = integrated(current(0.0), window, capacitance_f)
     stepped = integrated(current(-share_gate * step), window, capacitance_f)
     levels = held([bias] * before + [stepped] * after, share)

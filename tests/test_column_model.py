@@ -19,9 +19,10 @@ def test_step_gain_without_memory_equals_the_small_signal_gain():
 
 
 def test_step_gain_counts_the_hold_memory_of_each_sample():
-    # after two samples of the bias and two of the step, a half memory keeps a quarter of the old level
-    gain = column.step_gain(LINEAR, UNITY, 1.0, 2.5e-6, 15e-12, 0.5)
-    assert gain == pytest.approx(0.75 * 60e-6 * 2.5e-6 / 15e-12, rel=1e-9)
+    # a half memory keeps half the old level after one sample of the step and a quarter after two
+    linear = 60e-6 * 2.5e-6 / 15e-12
+    assert column.step_gain(LINEAR, UNITY, 1.0, 2.5e-6, 15e-12, 0.5) == pytest.approx(0.5 * linear, rel=1e-9)
+    assert column.step_gain(LINEAR, UNITY, 1.0, 2.5e-6, 15e-12, 0.5, after=2) == pytest.approx(0.75 * linear, rel=1e-9)
 
 
 def test_step_gain_takes_the_falling_gate_of_the_deck():

@@ -194,9 +194,9 @@ models and builds the column's figures from them:
   gate and the sink gate), each from its own block simulation;
 - THD at 5 mVpp from the pixel's measured transfer, averaged over each window and held with the hold memory.
 
-The record gain is (C1/(C1+CG)) gm Ti / Ci times the buffer gain. The same command runs a 102.5 us record-mode
+The record gain is (C1/(C1+CG)) gm Ti / Ci times the buffer gain. The same command runs a 77.5 us record-mode
 transient of the whole column, steps channel 4 by 5 mV from its bias level, and reads the output two samples
-before and two samples after the step. The model reads the same step through the pixel's measured transfer
+before and one sample after the step. The model reads the same step through the pixel's measured transfer
 and the hold memory, and the row model_gain holds the difference under 0.5 dB.
 
 | corner | model, 5 mV step (dB) | transistors (dB) | difference (dB) | model small-signal gain (dB) | THD at 5 mVpp (dB) |

@@ -333,7 +333,7 @@ current into INT against its gate (DC sweep with the wire, the cascode and the s
 while integrating and while sampling in both modes and the hold capacitance (AC of the extracted core with
 its switches in each state), and the hold buffer's transfer (DC sweep). A third block deck draws the
 transconductance of sixteen pixels with device mismatch at one fixed seed. The same command runs the noise
-deck, the crosstalk block decks and a 102.5 us record-mode run of the whole column, whose 5 mV step on
+deck, the crosstalk block decks and a 77.5 us record-mode run of the whole column, whose 5 mV step on
 channel 4 it compares with the model's own reading of the same step.
 
 - **The model read 0.74 dB over the transistors at tt.** The buffer's DC sweep was read with its swept
@@ -341,11 +341,13 @@ channel 4 it compares with the model's own reading of the same step.
   and the output columns that wrdata writes.
 - **A read after a single sample carried a tenth of the sampling pedestal.** The first record deck stepped
   channel 4 after one sample from reset, and the model, which had no pedestal, was 0.20 dB over the
-  transistors at tt. Each sample adds the switch's pedestal to the held value with the hold memory, so a
-  read one sample after reset holds (1 + m) times less of it than a read three samples later. The deck now
-  reads two samples before and two after the step, which leaves 0.8% of a pedestal, and the model reads
-  the same samples. The agreement is 0.08 to 0.17 dB over the corners, with the model above the
-  transistors at every corner.
+  transistors at tt. Each sample adds the switch's pedestal to the held value with the hold memory m, so
+  the difference between a read one sample after reset and one three samples later keeps m + m^2 (about a
+  tenth) of the pedestal. The deck now reads two samples before the step and one after, which leaves m^2
+  (0.8%) of it, and the model reads the same samples with its measured memory. With two samples after the
+  step the agreement was 0.09 to 0.17 dB over the corners; with one, which saves a frame of the column run,
+  it is 0.10 to 0.20 dB (`signoff sim` of the model bench at each corner, 2026-12-22), with the model above
+  the transistors at every corner.
 - **The integrator deck lost its operating point at ss_cold** after it moved from the record sampling state
   straight to the fast sampling state, and only the transient fallback found one. The fast states now start
   from the open state, as the record states do, and every corner converges.
