@@ -23,14 +23,14 @@ design does about it, and the bench, row or run that covers it. Typical results 
      - X dumps into its own node VDMP, driven apart from VRST. VRST is a follower with a 50 ns time
        constant. The select moves after INT opens.
      - crosstalk bench, both neighbours (row crosstalk); gain bench (row gain_fast_match)
-     - Met: crosstalk -68.1 dB at worst (ff_hot, previous channel) and -77.1 dB at tt; fast-to-record difference 0.176 dB at worst (ss_hot), both from the signoff run at c7ae37a
+     - Met: crosstalk -68.1 dB at worst (ff_hot, previous channel) and -77.1 dB at tt; fast-to-record difference 0.176 dB at worst (ss_hot), both from the clean-clone CI run at 5b35eac
    * - R2
      - The hold buffer's input range could not cover the integrator window at ff_hot.
      - serious
      - hv NMOS shunt, input device with its body on its source, VRST from a replica of that input device.
      - buffer bench at VRST and VRST +- 150 mV (row buffer_stability); column bench with full-scale steps
        of both signs (rows function, function_mismatch)
-     - Met: worst phase margin 58.4 degrees (ff_hot); all eight channels follow steps of both signs at every corner and in five mismatch samples (signoff run at c7ae37a)
+     - Met: worst phase margin 58.4 degrees (ff_hot); all eight channels follow steps of both signs at every corner and in five mismatch samples (clean-clone CI run at 5b35eac)
    * - R3
      - The bridges give 0 V at the operating point, which was an illegal state, and a failed operating point
        would fall back silently to a transient.
@@ -38,26 +38,26 @@ design does about it, and the bench, row or run that covers it. Typical results 
      - The all-zero sequencer vector is the legal reset state. Every deck refuses an operating point that
        converged only through the transient fallback.
      - rows function_typical and function; row sequencer_reset (Icarus reset test)
-     - Met: every transient deck and every model block deck refuses an operating point that only the transient fallback finds; the column starts from the all-zero vector; no sequencer output is X or Z during or after reset (row sequencer_reset, 0 outputs, signoff run at c7ae37a)
+     - Met: every transient deck and every model block deck refuses an operating point that only the transient fallback finds; the column starts from the all-zero vector; no sequencer output is X or Z during or after reset (row sequencer_reset, 0 outputs, clean-clone CI run at 5b35eac)
    * - R4
      - A fixed VC2 left M1 in triode at ss_cold.
      - serious
      - VC2 comes from a replica of M2 under a 0.25 V drop from VDDP.
      - gain bench prints M1's source-drain voltage (rows gain_record and function at ss_cold)
-     - Met: record gain 19.16 dB at ss_cold; M1 keeps at least 0.26 V of source-drain voltage, and function is met at ss_cold (signoff run at c7ae37a)
+     - Met: record gain 19.16 dB at ss_cold; M1 keeps at least 0.26 V of source-drain voltage, and function is met at ss_cold (clean-clone CI run at 5b35eac)
    * - R5
      - The gain centre left out the input attenuation and the follower's body effect.
      - serious
      - C1 is 3 pF, the buffer input has its body on its source, gm is about 61 uS, and the centre is
        19.6 dB at OUT.
      - row gain_record at every corner; row model_gain (model bench against a record-mode run of the column)
-     - Met: record gain 19.45 dB at tt, 17.53 dB at ss_hot and 21.09 dB at ff_cold; the model, which counts the input attenuation and the buffer gain from block simulations, is 0.09 to 0.17 dB over the transistors at every corner (signoff run at c7ae37a)
+     - Met: record gain 19.45 dB at tt, 17.53 dB at ss_hot and 21.09 dB at ff_cold; the model, which counts the input attenuation and the buffer gain from block simulations, is 0.10 to 0.20 dB over the transistors at every corner (clean-clone CI run at 5b35eac)
    * - R6
      - The sink and its gate filter broke the noise budget at ss_hot.
      - serious
      - Sink W x L of 45 um2 or more at gm/ID of 8 or less, gate filter at 30 Hz or less with 10 pF or more.
      - noise bench (rows noise_record and noise_fast) at every corner
-     - Met: record noise 9.15 uVrms at tt and 11.11 at ss_hot, fast noise 10.09 at worst, after the noise referral was corrected and VRST and the buffers were quietened (R11); the VRST part stays over its budget line at ss_hot (signoff run at c7ae37a)
+     - Met: record noise 9.15 uVrms at tt and 11.11 at ss_hot, fast noise 10.09 at worst, after the noise referral was corrected and VRST and the buffers were quietened (R11); the VRST part stays over its budget line at ss_hot (clean-clone CI run at 5b35eac)
    * - R7
      - A shared pixel rail couples every channel through gm R.
      - serious
@@ -70,7 +70,7 @@ design does about it, and the bench, row or run that covers it. Typical results 
      - Whole-column runs are kept to the rows that need them, and the CPU time of one ss_cold run and of the
        whole CI run are written in the README.
      - CI's own time, printed by the CI script
-     - Met: the sign-off of both configurations took about 15 minutes on 8 cores, and its simulations 110.3 core-minutes with the model bench, the sequencer bench and the flow (signoff run at c7ae37a)
+     - Met: the clean-clone CI run at 5b35eac took 1143 s on 8 cores, and its simulations 141.5 core-minutes with the model bench, the sequencer bench and the flow
    * - minor
      - A 0 to 10 mV crosstalk step pushes INT 126 mV off centre.
      - minor
@@ -100,7 +100,7 @@ design does about it, and the bench, row or run that covers it. Typical results 
      - minor
      - Kept under 0.3 pF in the schematic.
      - row gain_fast_match
-     - 246 fF at worst on the extracted core with the X node and the OUT_INT gate (ss_cold, row core_int_fixed), and a fast-to-record difference of 0.176 dB at worst in the column (signoff run at c7ae37a)
+     - 246 fF at worst on the extracted core with the X node and the OUT_INT gate (ss_cold, row core_int_fixed), and a fast-to-record difference of 0.176 dB at worst in the column (clean-clone CI run at 5b35eac)
    * - C1
      - After power-up the pixel gates take minutes to reach their bias when cold, since the pseudo-resistor
        conducts in subthreshold.
@@ -114,13 +114,13 @@ design does about it, and the bench, row or run that covers it. Typical results 
      - The drawn core has its own configuration of kind analog with DRC, LVS and the extracted core's
        fast-to-record bench, and every column row simulates the extracted core.
      - signoff/integrator_core.toml (rows core_fast_match and core_int_fixed); the column's rows
-     - Met: zero DRC errors, an LVS match, and 0.082 dB at worst (the core's signoff run at c7ae37a)
+     - Met: zero DRC errors, an LVS match, and 0.082 dB at worst (the core's clean-clone CI run at 5b35eac)
    * - C3
      - STROBE marks OUT_INT valid while it is still changing, and nothing reads OUT_INT.
      - serious
      - The falling edge of STROBE is the sampling point. RST closes 6.2 to 7.7 ns after SMP opens over corners, so INT still holds at that edge.
      - out_int bench (rows out_int_at_strobe and out_int_at_strobe_mismatch, R12 in the second table)
-     - Met: 0.54 mV at worst over the corners (ff_hot), up from 0.14 mV once the sampling switches' PMOS was narrowed against the hold droop (signoff run at c7ae37a)
+     - Met: 0.54 mV at worst over the corners (ff_hot), up from 0.14 mV once the sampling switches' PMOS was narrowed against the hold droop (clean-clone CI run at 5b35eac)
 
 Review of the revision after the first column
 =============================================
@@ -128,7 +128,7 @@ Review of the revision after the first column
 The revision that followed the first column (noise referral, quiet VRST and buffers, power-up reset,
 OUT_INT stage, far channels, drawn core, CI time) was reviewed in the same way by a reviewer with no part
 in it. The table keeps its findings. Results are from the `signoff run` of both configurations on main at
-commit c7ae37a (2026-12-22, 8 cores) on the schematic with the extracted integrator core, unless a row names
+commit 5b35eac (2026-12-22, 8 cores, the clean-clone CI run) on the schematic with the extracted integrator core, unless a row names
 another run.
 
 .. list-table::
@@ -157,7 +157,7 @@ another run.
        which halved their CPU time, and the column deck reads one frame after each step. Every bench prints
        its own CPU time, and CI prints them by bench with their sum.
      - CI's own output
-     - Met: 110.3 core-minutes of simulation and about 15 minutes on 8 cores for both configurations, with the model bench, the sequencer bench and the flow added
+     - Met: 141.5 core-minutes of simulation and 1143 s on 8 cores for CI with both configurations, the model bench, the sequencer bench and the flow added (clean-clone CI run at 5b35eac; 110.3 core-minutes in the clean-clone CI run at 5b35eac under a lighter load)
    * - R11
      - The 3 uV VRST line sat under two white floors, the follower's noise bandwidth and the unfiltered GX
        node, with the buffer line near 4.4 uV.
@@ -214,7 +214,7 @@ another run.
      - Each sampling switch contacts its INT and CH strips on opposite ends, and a VSS shield stands between
        hold plates.
      - extraction of the drawn core
-     - Met: 0.084 fF at most from INT into a hold node (extraction of the drawn core in the signoff run at c7ae37a)
+     - Met: 0.084 fF at most from INT into a hold node (extraction of the drawn core in the clean-clone CI run at 5b35eac)
    * - minor
      - The cascode gate VCG carries about 70 nV per root hertz from its bare divider.
      - minor
@@ -227,7 +227,7 @@ Findings of the benches after the revision
 
 The column's own benches and the column model found the following after the revision. They were not
 part of either review, and each is kept with the test or run that covers it. Results are from the signoff
-run at c7ae37a unless a row names another run.
+clean-clone CI run at 5b35eac unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -262,7 +262,7 @@ run at c7ae37a unless a row names another run.
      - The model's record-mode deck reads two samples before the step and one after, and the model reads the
        same samples.
      - row model_gain
-     - Met: 0.09 to 0.17 dB at every corner
+     - Met: 0.10 to 0.20 dB at every corner
    * - B4
      - The model's integrator deck found its fast-mode operating point at ss_cold only through the transient
        fallback when it came from the record-mode switch states.

@@ -20,7 +20,8 @@ each result onto its own hold capacitor and returns eight held channels at 40 kS
 ## Results
 
 The tables below were written by `sim/results_table.py` from the `spec/values.csv` files of the
-`signoff run` of both configurations on main at commit c7ae37a (2026-12-22, 8 cores). Both runs end in
+clean-clone run of `.ci/run` on main at commit 5b35eac (2026-12-22, 8 cores, empty HOME), which ran
+`signoff run` on both configurations. The commits after it change only documents. Both runs end in
 SIGNOFF PASS. The column's rows run the schematic of every block with the integrator core extracted from
 its drawn layout (C only); the core's own rows run the extracted core alone. The noise rows are .noise
 estimates of that netlist, folded by the column model through the integration window and the sampling, and
@@ -34,55 +35,56 @@ minimum, typical and maximum.
 
 | row | limit | worst | corner | source | run |
 |---|---|---|---|---|---|
-| gain_record | at least 17 and at most 22 dB | 17.53 | ss_hot | schematic, extracted core | signoff run at c7ae37a |
-| gain_fast_match | at most 0.3 dB | 0.1758 | ss_hot | schematic, extracted core | signoff run at c7ae37a |
-| noise_record | at most 15 uVrms | 11.11 | ss_hot | schematic, extracted core .noise folded by the model | signoff run at c7ae37a |
-| noise_fast | at most 20 uVrms | 10.09 | ss_hot | schematic, extracted core .noise folded by the model | signoff run at c7ae37a |
-| crosstalk | at most -60 dB | -68.06 | ff_hot | schematic, extracted core | signoff run at c7ae37a |
-| hp_corner | at most 2 Hz | 0.5418 | ff_hot | schematic, extracted core | signoff run at c7ae37a |
-| power | at most 130 uW | 129 | tt | schematic, extracted core | signoff run at c7ae37a |
-| model_gain | at most 0.5 dB | 0.169 | ff_hot | model | signoff run at c7ae37a |
-| function_typical | at least 8 channels | 8 | tt | schematic, extracted core | signoff run at c7ae37a |
-| function | at least 8 channels | 8 | all 5 runs | schematic, extracted core | signoff run at c7ae37a |
-| function_mismatch | at least 8 channels | 8 | all 5 runs | schematic, extracted core | signoff run at c7ae37a |
-| buffer_stability | at least 45 deg | 58.43 | ff_hot | schematic, extracted core | signoff run at c7ae37a |
-| sequencer_bench | at most 0 mismatches | 0 | no corner | RTL in Icarus | signoff run at c7ae37a |
-| sequencer_reset | at most 0 outputs | 0 | no corner | RTL in Icarus | signoff run at c7ae37a |
-| flow_route | at most 0 violations | 0 | no corner | routed sequencer (OpenROAD, OpenSTA) | signoff run at c7ae37a |
-| flow_slack_slow | at least 0 ns | 0.257 | no corner | routed sequencer (OpenROAD, OpenSTA) | signoff run at c7ae37a |
-| flow_slack_fast | at least 0 ns | 0.1093 | no corner | routed sequencer (OpenROAD, OpenSTA) | signoff run at c7ae37a |
-| noise_lfp (stretch) | at most 50 uVrms | 32.08 | ff_hot | schematic, extracted core .noise folded by the model | signoff run at c7ae37a |
-| thd (stretch) | at most -40 dB | -42.8 | ss_cold | model | signoff run at c7ae37a |
-| headroom_pixel | at least 0.12 V | 0.2633 | ss_hot | schematic, extracted core | signoff run at c7ae37a |
-| headroom_pixel_crossing | at least 0.12 V | 0.1489 | ss_cold vdd=1.26 | schematic, extracted core | signoff run at c7ae37a |
-| headroom_cascode | at least 0.12 V | 0.2045 | ss_cold | schematic, extracted core | signoff run at c7ae37a |
-| headroom_sink | at least 0.25 V | 0.3277 | ff_hot | schematic, extracted core | signoff run at c7ae37a |
-| headroom_sink_crossing | at least 0.25 V | 0.3278 | ff_hot vdd=1.14 | schematic, extracted core | signoff run at c7ae37a |
-| pixel_sink_spread (stretch) | at most 228 nA | 131.9 | tt, 3sigma of 5 samples | schematic, extracted core | signoff run at c7ae37a |
-| gain_spread (stretch) | at most 0.023 sigma/mean | 0.01317 | tt, sigma/mean of 5 samples | schematic, extracted core | signoff run at c7ae37a |
-| far_channel | at most -60 dB | -65.29 | ss_hot | schematic, extracted core | signoff run at c7ae37a |
-| power_up_gates | at most 1 mV | 0.4933 | ss_cold | schematic, extracted core | signoff run at c7ae37a |
-| power_up_channels | at least 8 channels | 8 | ss_cold | schematic, extracted core | signoff run at c7ae37a |
-| out_int_at_strobe | at most 1 mV | 0.5354 | ff_hot | schematic, extracted core | signoff run at c7ae37a |
-| out_int_at_strobe_mismatch | at most 1 mV | 0.3859 | tt sample 3 | schematic, extracted core | signoff run at c7ae37a |
-| vrst_settling | at most 50 ns | 47.5 | ss_hot | schematic, extracted core | signoff run at c7ae37a |
+| gain_record | at least 17 and at most 22 dB | 17.53 | ss_hot | schematic, extracted core | clean-clone CI run at 5b35eac |
+| gain_fast_match | at most 0.3 dB | 0.1758 | ss_hot | schematic, extracted core | clean-clone CI run at 5b35eac |
+| noise_record | at most 15 uVrms | 11.11 | ss_hot | schematic, extracted core .noise folded by the model | clean-clone CI run at 5b35eac |
+| noise_fast | at most 20 uVrms | 10.09 | ss_hot | schematic, extracted core .noise folded by the model | clean-clone CI run at 5b35eac |
+| crosstalk | at most -60 dB | -68.06 | ff_hot | schematic, extracted core | clean-clone CI run at 5b35eac |
+| hp_corner | at most 2 Hz | 0.5418 | ff_hot | schematic, extracted core | clean-clone CI run at 5b35eac |
+| power | at most 130 uW | 129 | tt | schematic, extracted core | clean-clone CI run at 5b35eac |
+| model_gain | at most 0.5 dB | 0.201 | ff_cold | model | clean-clone CI run at 5b35eac |
+| function_typical | at least 8 channels | 8 | tt | schematic, extracted core | clean-clone CI run at 5b35eac |
+| function | at least 8 channels | 8 | all 5 runs | schematic, extracted core | clean-clone CI run at 5b35eac |
+| function_mismatch | at least 8 channels | 8 | all 5 runs | schematic, extracted core | clean-clone CI run at 5b35eac |
+| buffer_stability | at least 45 deg | 58.43 | ff_hot | schematic, extracted core | clean-clone CI run at 5b35eac |
+| sequencer_bench | at most 0 mismatches | 0 | no corner | RTL in Icarus | clean-clone CI run at 5b35eac |
+| sequencer_reset | at most 0 outputs | 0 | no corner | RTL in Icarus | clean-clone CI run at 5b35eac |
+| flow_route | at most 0 violations | 0 | no corner | routed sequencer (OpenROAD, OpenSTA) | clean-clone CI run at 5b35eac |
+| flow_slack_slow | at least 0 ns | 0.257 | no corner | routed sequencer (OpenROAD, OpenSTA) | clean-clone CI run at 5b35eac |
+| flow_slack_fast | at least 0 ns | 0.1093 | no corner | routed sequencer (OpenROAD, OpenSTA) | clean-clone CI run at 5b35eac |
+| noise_lfp (stretch) | at most 50 uVrms | 32.08 | ff_hot | schematic, extracted core .noise folded by the model | clean-clone CI run at 5b35eac |
+| thd (stretch) | at most -40 dB | -42.8 | ss_cold | model | clean-clone CI run at 5b35eac |
+| headroom_pixel | at least 0.12 V | 0.2633 | ss_hot | schematic, extracted core | clean-clone CI run at 5b35eac |
+| headroom_pixel_crossing | at least 0.12 V | 0.1489 | ss_cold vdd=1.26 | schematic, extracted core | clean-clone CI run at 5b35eac |
+| headroom_cascode | at least 0.12 V | 0.2045 | ss_cold | schematic, extracted core | clean-clone CI run at 5b35eac |
+| headroom_sink | at least 0.25 V | 0.3277 | ff_hot | schematic, extracted core | clean-clone CI run at 5b35eac |
+| headroom_sink_crossing | at least 0.25 V | 0.3278 | ff_hot vdd=1.14 | schematic, extracted core | clean-clone CI run at 5b35eac |
+| pixel_sink_spread (stretch) | at most 228 nA | 131.9 | tt, 3sigma of 5 samples | schematic, extracted core | clean-clone CI run at 5b35eac |
+| gain_spread (stretch) | at most 0.023 sigma/mean | 0.01317 | tt, sigma/mean of 5 samples | schematic, extracted core | clean-clone CI run at 5b35eac |
+| far_channel | at most -60 dB | -65.29 | ss_hot | schematic, extracted core | clean-clone CI run at 5b35eac |
+| power_up_gates | at most 1 mV | 0.4933 | ss_cold | schematic, extracted core | clean-clone CI run at 5b35eac |
+| power_up_channels | at least 8 channels | 8 | ss_cold | schematic, extracted core | clean-clone CI run at 5b35eac |
+| out_int_at_strobe | at most 1 mV | 0.5354 | ff_hot | schematic, extracted core | clean-clone CI run at 5b35eac |
+| out_int_at_strobe_mismatch | at most 1 mV | 0.3859 | tt sample 3 | schematic, extracted core | clean-clone CI run at 5b35eac |
+| vrst_settling | at most 50 ns | 47.5 | ss_hot | schematic, extracted core | clean-clone CI run at 5b35eac |
 
 | row | limit | worst | corner | source | run |
 |---|---|---|---|---|---|
-| core_fast_match | at most 0.3 dB | 0.08184 | ff_hot | extracted core | signoff run at c7ae37a |
-| core_int_fixed | at most 300 fF | 245.9 | ss_cold | extracted core | signoff run at c7ae37a |
+| core_fast_match | at most 0.3 dB | 0.08184 | ff_hot | extracted core | clean-clone CI run at 5b35eac |
+| core_int_fixed | at most 300 fF | 245.9 | ss_cold | extracted core | clean-clone CI run at 5b35eac |
 
 The column's own rows cover headroom at the corners and at two supply crossings, the far-channel residual
 from a block bench, the power-up reset, the settling of OUT_INT and of VRST, and the spread over mismatch
 samples (two stretch rows, printed only). `make crossings` runs each block's short bench at the crossings
 that the corners leave out; its record is in doc/design_notes.md.
 
-That run took about 15 minutes on 8 cores for the column (839 s of it in the rows), with the core's run beside it, and its simulations added up to 110.3
-core-minutes of CPU (whole-column benches: column 29.3, gain 25.4, crosstalk 17.7; the model bench 13.4 with
-its record-mode column run; the far-channel block bench 13.2; the drawn core's bench 2.6; the sequencer flow
-1.7; everything else 7.2), as `sim/cpu_time.py` reads them from each run's own cpu_s figure. `.ci/run`
-prints the same table by bench, their sum, and the CPU time of all its test processes, so a 2-core machine
-needs about four times the wall time.
+That run took 1143 s on 8 cores in all, and its simulations added up to 141.5 core-minutes of CPU
+(whole-column benches: column 38.5, gain 34.6, crosstalk 23.7; the far-channel block bench 16.7; the model
+bench 15.1 with its record-mode column run; the drawn core's bench 2.6; the sequencer flow 2.3; everything
+else 8.0), as `sim/cpu_time.py` reads them from each run's own cpu_s figure. The same benches took 110.3
+core-minutes in the signoff run at c7ae37a, so the CPU time of a run moves by about a quarter with the
+machine's load. `.ci/run` prints the same table by bench, their sum, and the CPU time of all its test
+processes, so a 2-core machine needs about four times the wall time.
 
 ![Column at typical](doc/column_waveforms.png) ![Drawn integrator core](doc/integrator_core_layout.png)
 
@@ -111,9 +113,9 @@ spine in the middle, and the eight hold capacitors with a dummy at each end belo
 | VSS | ground | 0 | |
 
 Output offsets are untrimmed. Each channel's output keeps 9.0% of its previous sample in record mode and
-16.5% in fast mode (model block simulations of the extracted core, signoff run at c7ae37a), so a step
+16.5% in fast mode (model block simulations of the extracted core, clean-clone CI run at 5b35eac), so a step
 settles to 0.1% three or more frames later. Record-mode power at tt is 129.0 uW against the specification's
-130 uW (schematic with the extracted core, signoff run at c7ae37a).
+130 uW (schematic with the extracted core, clean-clone CI run at 5b35eac).
 
 ## Use
 

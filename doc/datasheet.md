@@ -73,51 +73,51 @@ simulations that the model bench makes at each corner.
 <!-- characteristics: written by sim/characteristics.py -->
 | characteristic | min | typ | max | unit | over | source | run |
 |---|---|---|---|---|---|---|---|
-| Record-mode gain, 5 mV step | 17.53 | 19.45 | 21.09 | dB | 5 corners | schematic, extracted core | signoff run at c7ae37a |
-| Fast-mode gain minus record-mode gain, magnitude | 0.1427 | 0.1512 | 0.1758 | dB | 5 corners | schematic, extracted core | signoff run at c7ae37a |
-| Input noise, record mode, 300 Hz to 7.5 kHz | 8.022 | 9.154 | 11.11 | uVrms | 5 corners | schematic, extracted core, .noise folded by the model | signoff run at c7ae37a |
-| Input noise, fast mode, 300 Hz to 7.5 kHz | 7.486 | 8.429 | 10.09 | uVrms | 5 corners | schematic, extracted core, .noise folded by the model | signoff run at c7ae37a |
-| Input noise, record mode, 1 Hz to 1 kHz | 20.3 | 23.07 | 32.08 | uVrms | 5 corners | schematic, extracted core, .noise folded by the model | signoff run at c7ae37a |
-| Crosstalk into the next or previous channel | -77.13 | -77.13 | -68.06 | dB | 5 corners | schematic, extracted core | signoff run at c7ae37a |
-| Far-channel residual of a 500 Hz tone | -65.75 | -65.49 | -65.29 | dB | 5 corners | schematic block bench | signoff run at c7ae37a |
-| Pixel high-pass corner | 0.1518 | 0.2353 | 0.5418 | Hz | 5 corners | schematic, extracted core | signoff run at c7ae37a |
-| Record-mode power | 129 | 129 | 129 | uW | tt | schematic, extracted core | signoff run at c7ae37a |
-| Worst follower phase margin | 58.43 | 60.8 | 63.11 | deg | 5 corners | schematic, extracted core | signoff run at c7ae37a |
-| OUT_INT error at the falling edge of STROBE | 0.2266 | 0.3709 | 0.5354 | mV | 5 corners | schematic, extracted core | signoff run at c7ae37a |
-| OUT_INT error at the falling edge of STROBE, mismatch | 0.3713 | | 0.3859 | mV | 5 samples at tt | schematic, extracted core | signoff run at c7ae37a |
-| Channels that follow full-scale steps of both signs | 8 | 8 | 8 | channels | 5 corners | schematic, extracted core | signoff run at c7ae37a |
-| Channels that follow full-scale steps, mismatch | 8 | | 8 | channels | 5 samples at tt | schematic, extracted core | signoff run at c7ae37a |
-| VRST settling to 1% of its kick | 37.09 | 42.5 | 47.5 | ns | 5 corners | schematic, extracted core | signoff run at c7ae37a |
-| Pixel cascode M2 source-drain voltage | 0.2633 | 0.3501 | 0.4061 | V | 5 corners | schematic, extracted core | signoff run at c7ae37a |
-| Wire cascode source-drain voltage | 0.2045 | 0.2746 | 0.3401 | V | 5 corners | schematic, extracted core | signoff run at c7ae37a |
-| Sink drain-source voltage | 0.3277 | 0.4213 | 0.5059 | V | 5 corners | schematic, extracted core | signoff run at c7ae37a |
-| Gate error after power-up reset | 0.4933 |  | 0.4933 | mV | ss_cold | schematic, extracted core | signoff run at c7ae37a |
-| Channels that follow a step in the first frames after power-up | 8 |  | 8 | channels | ss_cold | schematic, extracted core | signoff run at c7ae37a |
-| Record gain spread, sigma/mean | | 0.01317 | |  | tt, sigma/mean of 5 samples | schematic, extracted core | signoff run at c7ae37a |
-| Pixel minus sink current, three sigma | -53.82 | | 131.9 | nA | tt, 3sigma of 5 samples, as its bounds | schematic, extracted core | signoff run at c7ae37a |
-| THD at 5 mVpp | -44.65 | -43.95 | -42.8 | dB | 5 corners | model | signoff run at c7ae37a |
-| Model record gain minus transistor record gain | 0.08614 | 0.1207 | 0.169 | dB | 5 corners | model against transistors | signoff run at c7ae37a |
-| Sequencer testbench mismatches | 0 | 0 | 0 |  | tt | RTL in Icarus, no corner | signoff run at c7ae37a |
-| Sequencer outputs unknown after reset | 0 | 0 | 0 |  | tt | RTL in Icarus, no corner | signoff run at c7ae37a |
-| Sequencer routing violations | 0 | 0 | 0 |  | tt | stock OpenROAD flow, no corner | signoff run at c7ae37a |
-| Sequencer worst slack, slow corner, 5% derate | 0.257 | 0.257 | 0.257 | ns | tt | OpenSTA on the routed sequencer, its own corner | signoff run at c7ae37a |
-| Sequencer worst slack, fast corner, 5% derate | 0.1093 | 0.1093 | 0.1093 | ns | tt | OpenSTA on the routed sequencer, its own corner | signoff run at c7ae37a |
-| Input attenuation at the gate | 0.9573 | 0.9628 | 0.9674 |  | 5 corners | model block simulations | signoff run at c7ae37a |
-| Pixel transconductance to INT | 53.45 | 60.86 | 66.62 | uS | 5 corners | model block simulations | signoff run at c7ae37a |
-| Pixel transconductance spread, sigma/mean of 16 | 0.006742 | 0.007408 | 0.007939 |  | 5 corners | model block simulations | signoff run at c7ae37a |
-| INT capacitance, record mode | 13.83 | 15.33 | 16.84 | pF | 5 corners | model block simulations | signoff run at c7ae37a |
-| INT capacitance, fast mode | 6.978 | 7.734 | 8.494 | pF | 5 corners | model block simulations | signoff run at c7ae37a |
-| Hold capacitance with its switch and buffer | 1.375 | 1.522 | 1.654 | pF | 5 corners | model block simulations | signoff run at c7ae37a |
-| Hold memory, record mode | 0.08901 | 0.09049 | 0.09071 |  | 5 corners | model block simulations | signoff run at c7ae37a |
-| Hold memory, fast mode | 0.1626 | 0.1651 | 0.1654 |  | 5 corners | model block simulations | signoff run at c7ae37a |
-| Hold buffer gain | 0.9682 | 0.9719 | 0.9744 |  | 5 corners | model block simulations | signoff run at c7ae37a |
-| Record-mode gain, small signal | 17.42 | 19.36 | 21.01 | dB | 5 corners | model block simulations | signoff run at c7ae37a |
-| Fast-mode gain, small signal | 17.35 | 19.28 | 20.93 | dB | 5 corners | model block simulations | signoff run at c7ae37a |
-| Ci reset kT/C, record mode, input-referred | 0.8596 | 1.033 | 1.312 | uVrms | 5 corners | model block simulations | signoff run at c7ae37a |
-| Hold kT/C, record mode, input-referred | 2.858 | 3.437 | 4.389 | uVrms | 5 corners | model block simulations | signoff run at c7ae37a |
-| Static power of the eight pixels | 53.12 | 57.09 | 60.08 | uW | 5 corners | model block simulations | signoff run at c7ae37a |
-| Static power of the bias generator | 35.74 | 38.35 | 40.95 | uW | 5 corners | model block simulations | signoff run at c7ae37a |
-| Static power of the nine followers | 26.63 | 28.25 | 29.88 | uW | 5 corners | model block simulations | signoff run at c7ae37a |
+| Record-mode gain, 5 mV step | 17.53 | 19.45 | 21.09 | dB | 5 corners | schematic, extracted core | clean-clone CI run at 5b35eac |
+| Fast-mode gain minus record-mode gain, magnitude | 0.1427 | 0.1512 | 0.1758 | dB | 5 corners | schematic, extracted core | clean-clone CI run at 5b35eac |
+| Input noise, record mode, 300 Hz to 7.5 kHz | 8.022 | 9.154 | 11.11 | uVrms | 5 corners | schematic, extracted core, .noise folded by the model | clean-clone CI run at 5b35eac |
+| Input noise, fast mode, 300 Hz to 7.5 kHz | 7.486 | 8.429 | 10.09 | uVrms | 5 corners | schematic, extracted core, .noise folded by the model | clean-clone CI run at 5b35eac |
+| Input noise, record mode, 1 Hz to 1 kHz | 20.3 | 23.07 | 32.08 | uVrms | 5 corners | schematic, extracted core, .noise folded by the model | clean-clone CI run at 5b35eac |
+| Crosstalk into the next or previous channel | -77.13 | -77.13 | -68.06 | dB | 5 corners | schematic, extracted core | clean-clone CI run at 5b35eac |
+| Far-channel residual of a 500 Hz tone | -65.75 | -65.49 | -65.29 | dB | 5 corners | schematic block bench | clean-clone CI run at 5b35eac |
+| Pixel high-pass corner | 0.1518 | 0.2353 | 0.5418 | Hz | 5 corners | schematic, extracted core | clean-clone CI run at 5b35eac |
+| Record-mode power | 129 | 129 | 129 | uW | tt | schematic, extracted core | clean-clone CI run at 5b35eac |
+| Worst follower phase margin | 58.43 | 60.8 | 63.11 | deg | 5 corners | schematic, extracted core | clean-clone CI run at 5b35eac |
+| OUT_INT error at the falling edge of STROBE | 0.2266 | 0.3709 | 0.5354 | mV | 5 corners | schematic, extracted core | clean-clone CI run at 5b35eac |
+| OUT_INT error at the falling edge of STROBE, mismatch | 0.3713 | | 0.3859 | mV | 5 samples at tt | schematic, extracted core | clean-clone CI run at 5b35eac |
+| Channels that follow full-scale steps of both signs | 8 | 8 | 8 | channels | 5 corners | schematic, extracted core | clean-clone CI run at 5b35eac |
+| Channels that follow full-scale steps, mismatch | 8 | | 8 | channels | 5 samples at tt | schematic, extracted core | clean-clone CI run at 5b35eac |
+| VRST settling to 1% of its kick | 37.09 | 42.5 | 47.5 | ns | 5 corners | schematic, extracted core | clean-clone CI run at 5b35eac |
+| Pixel cascode M2 source-drain voltage | 0.2633 | 0.3501 | 0.4061 | V | 5 corners | schematic, extracted core | clean-clone CI run at 5b35eac |
+| Wire cascode source-drain voltage | 0.2045 | 0.2746 | 0.3401 | V | 5 corners | schematic, extracted core | clean-clone CI run at 5b35eac |
+| Sink drain-source voltage | 0.3277 | 0.4213 | 0.5059 | V | 5 corners | schematic, extracted core | clean-clone CI run at 5b35eac |
+| Gate error after power-up reset | 0.4933 |  | 0.4933 | mV | ss_cold | schematic, extracted core | clean-clone CI run at 5b35eac |
+| Channels that follow a step in the first frames after power-up | 8 |  | 8 | channels | ss_cold | schematic, extracted core | clean-clone CI run at 5b35eac |
+| Record gain spread, sigma/mean | | 0.01317 | |  | tt, sigma/mean of 5 samples | schematic, extracted core | clean-clone CI run at 5b35eac |
+| Pixel minus sink current, three sigma | -53.82 | | 131.9 | nA | tt, 3sigma of 5 samples, as its bounds | schematic, extracted core | clean-clone CI run at 5b35eac |
+| THD at 5 mVpp | -44.65 | -43.95 | -42.8 | dB | 5 corners | model | clean-clone CI run at 5b35eac |
+| Model record gain minus transistor record gain | 0.09539 | 0.1478 | 0.201 | dB | 5 corners | model against transistors | clean-clone CI run at 5b35eac |
+| Sequencer testbench mismatches | 0 | 0 | 0 |  | tt | RTL in Icarus, no corner | clean-clone CI run at 5b35eac |
+| Sequencer outputs unknown after reset | 0 | 0 | 0 |  | tt | RTL in Icarus, no corner | clean-clone CI run at 5b35eac |
+| Sequencer routing violations | 0 | 0 | 0 |  | tt | stock OpenROAD flow, no corner | clean-clone CI run at 5b35eac |
+| Sequencer worst slack, slow corner, 5% derate | 0.257 | 0.257 | 0.257 | ns | tt | OpenSTA on the routed sequencer, its own corner | clean-clone CI run at 5b35eac |
+| Sequencer worst slack, fast corner, 5% derate | 0.1093 | 0.1093 | 0.1093 | ns | tt | OpenSTA on the routed sequencer, its own corner | clean-clone CI run at 5b35eac |
+| Input attenuation at the gate | 0.9573 | 0.9628 | 0.9674 |  | 5 corners | model block simulations | clean-clone CI run at 5b35eac |
+| Pixel transconductance to INT | 53.45 | 60.86 | 66.62 | uS | 5 corners | model block simulations | clean-clone CI run at 5b35eac |
+| Pixel transconductance spread, sigma/mean of 16 | 0.006742 | 0.007408 | 0.007939 |  | 5 corners | model block simulations | clean-clone CI run at 5b35eac |
+| INT capacitance, record mode | 13.83 | 15.33 | 16.84 | pF | 5 corners | model block simulations | clean-clone CI run at 5b35eac |
+| INT capacitance, fast mode | 6.978 | 7.734 | 8.494 | pF | 5 corners | model block simulations | clean-clone CI run at 5b35eac |
+| Hold capacitance with its switch and buffer | 1.375 | 1.522 | 1.654 | pF | 5 corners | model block simulations | clean-clone CI run at 5b35eac |
+| Hold memory, record mode | 0.08901 | 0.09049 | 0.09071 |  | 5 corners | model block simulations | clean-clone CI run at 5b35eac |
+| Hold memory, fast mode | 0.1626 | 0.1651 | 0.1654 |  | 5 corners | model block simulations | clean-clone CI run at 5b35eac |
+| Hold buffer gain | 0.9682 | 0.9719 | 0.9744 |  | 5 corners | model block simulations | clean-clone CI run at 5b35eac |
+| Record-mode gain, small signal | 17.42 | 19.36 | 21.01 | dB | 5 corners | model block simulations | clean-clone CI run at 5b35eac |
+| Fast-mode gain, small signal | 17.35 | 19.28 | 20.93 | dB | 5 corners | model block simulations | clean-clone CI run at 5b35eac |
+| Ci reset kT/C, record mode, input-referred | 0.8596 | 1.033 | 1.312 | uVrms | 5 corners | model block simulations | clean-clone CI run at 5b35eac |
+| Hold kT/C, record mode, input-referred | 2.858 | 3.437 | 4.389 | uVrms | 5 corners | model block simulations | clean-clone CI run at 5b35eac |
+| Static power of the eight pixels | 53.12 | 57.09 | 60.08 | uW | 5 corners | model block simulations | clean-clone CI run at 5b35eac |
+| Static power of the bias generator | 35.74 | 38.35 | 40.95 | uW | 5 corners | model block simulations | clean-clone CI run at 5b35eac |
+| Static power of the nine followers | 26.63 | 28.25 | 29.88 | uW | 5 corners | model block simulations | clean-clone CI run at 5b35eac |
 <!-- end of characteristics -->
 
 ## Timing
@@ -162,7 +162,7 @@ after the second rising edge of CLK, always in record mode, and samples channel 
 ## Power
 
 Record-mode power at tt is 129.0 uW against the specification's 130 uW, with the dump current not credited
-(column bench, schematic with the extracted core, signoff run at c7ae37a). The static part of each block
+(column bench, schematic with the extracted core, clean-clone CI run at 5b35eac). The static part of each block
 comes from the operating point of the model's integrator deck at tt in the same run, and the rest is the
 switching of the drivers and the sequencer's bridges.
 
@@ -201,14 +201,15 @@ and the hold memory, and the row model_gain holds the difference under 0.5 dB.
 
 | corner | model, 5 mV step (dB) | transistors (dB) | difference (dB) | model small-signal gain (dB) | THD at 5 mVpp (dB) |
 |---|---|---|---|---|---|
-| tt | 19.50 | 19.38 | 0.12 | 19.36 | -44.0 |
-| ss_cold | 19.18 | 19.10 | 0.09 | 19.01 | -42.8 |
-| ss_hot | 17.55 | 17.46 | 0.09 | 17.42 | -44.7 |
-| ff_cold | 21.17 | 21.01 | 0.16 | 21.01 | -43.4 |
-| ff_hot | 19.53 | 19.36 | 0.17 | 19.40 | -44.5 |
+| tt | 18.75 | 18.60 | 0.15 | 19.36 | -44.0 |
+| ss_cold | 18.44 | 18.33 | 0.11 | 19.01 | -42.8 |
+| ss_hot | 16.81 | 16.71 | 0.10 | 17.42 | -44.7 |
+| ff_cold | 20.42 | 20.22 | 0.20 | 21.01 | -43.4 |
+| ff_hot | 18.78 | 18.58 | 0.20 | 19.40 | -44.5 |
 
-All figures are from the model bench of the signoff run at c7ae37a. The model sits 0.09 to 0.17 dB over
-the transistors at every corner. Its fast-to-record difference (0.075 to 0.082 dB) is the Ci ratio alone,
+All figures are from the model bench of the clean-clone CI run at 5b35eac. The step columns are the deck's reading one sample
+after the step, which holds 91% of the settled step. The model sits 0.10 to 0.20 dB over the transistors at
+every corner. Its fast-to-record difference (0.075 to 0.082 dB) is the Ci ratio alone,
 against 0.14 to 0.18 dB for the transistors, so about 0.1 dB comes from the window edges, the wire and the
 switches, which the model does not hold.
 
@@ -224,7 +225,7 @@ under the far-channel block bench (-65.3 to -65.8 dB), which is not traced.
 `make records` uses the model parameters that the last sign-off run left at each corner. It draws ten
 one-second records of 40 kS/s output noise (80 kS/s in fast mode) from the folded input-referred spectrum,
 sweeps the full-scale input through the pixel's and buffer's measured transfers, and samples tones of 1 to
-10 mVpp. Its figures below come from the records of the signoff run at c7ae37a (model).
+10 mVpp. Its figures below come from the records of the clean-clone CI run at 5b35eac (model).
 
 <!-- records: written by model/records.py -->
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
@@ -253,7 +254,7 @@ is -36.8 to -38.7 dB, so the stretch row's -40 dB holds at 5 mVpp but not at ful
 
 ![Gain over corners](gain_corners.png)
 
-Record and fast gain at each corner from the gain bench (transistors, signoff run at c7ae37a) and from the
+Record and fast gain at each corner from the gain bench (transistors, clean-clone CI run at 5b35eac) and from the
 model (`make datasheet`).
 
 ![Input-referred noise](noise_spectrum.png)
@@ -278,7 +279,7 @@ Each channel's output follows its hold capacitor through its buffer, which settl
 pedestal (about -1.3 mV at ff_hot) with a slow tail: 0.65 us after the sample it is still 0.13 mV short at
 ff_hot, and 3 us after the sample it has settled (schematic run of the crosstalk deck at ff_hot by hand,
 2026-12-22). Outputs should be read 3 us or more after their own sample. From there to the next sample a
-held channel moves by -19 to +22 uV (crosstalk bench droop_uv, signoff run at c7ae37a).
+held channel moves by -19 to +22 uV (crosstalk bench droop_uv, clean-clone CI run at 5b35eac).
 
 ## Open items
 
