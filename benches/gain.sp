@@ -1,15 +1,16 @@
-* gain: a 5 mV step on channel 4 in record mode, then the same step in fast mode
+* gain: +5 mV on channel 4 and -5 mV on channel 5 in record mode, then the same steps in fast mode
 .include $ROOT/benches/fixture.inc
 
 * STEPS
-* Channel 4 returns to its bias level after the record read and then takes the same step in fast mode,
-* so both modes see the pixel at one operating point.
+* The pixel's even-order term sets the two signs about 0.45 dB apart, so each sign has its own channel.
+* Both return to their bias level after the record read and then take the same step in fast mode, so
+* both modes see each pixel at one operating point.
 .param t1=50.25u tmode=105u tback=128u t2=163.375u
 .param a1=0 b1=0 c1=0 a2=0 b2=0 c2=0 a3=0 b3=0 c3=0 a4=0 b4=5m c4=5m
-.param a5=0 b5=0 c5=0 a6=0 b6=0 c6=0 a7=0 b7=0 c7=0 a8=0 b8=0 c8=0
+.param a5=0 b5=-5m c5=-5m a6=0 b6=0 c6=0 a7=0 b7=0 c7=0 a8=0 b8=0 c8=0
 .param m1=0 m2=0 m3=0 m4=0 m5=0 m6=0 m7=0 m8=0
 
-.save v(out4) v(frame) v(s4) v(xcol.vddp4) v(xcol.xpix4.d1)
+.save v(out4) v(out5) v(frame) v(s4) v(s5) v(xcol.vddp4) v(xcol.xpix4.d1)
 .tran 10n 202.5u 0 50n
 
 .control
@@ -45,18 +46,42 @@ let tc = g3 - 1.2u
 let td = g6 + 0.5u
 
 * GAIN
-meas tran out_a find v(out4) at=$&ta
-meas tran out_b find v(out4) at=$&tb
-meas tran out_c find v(out4) at=$&tc
-meas tran out_d find v(out4) at=$&td
-meas tran in_a find v(s4) at=$&ta
-meas tran in_b find v(s4) at=$&tb
-meas tran in_c find v(s4) at=$&tc
-meas tran in_d find v(s4) at=$&td
-let record_db = 20 * log10(abs((out_b - out_a) / (in_b - in_a)))
-let fast_db = 20 * log10(abs((out_d - out_c) / (in_d - in_c)))
-let fast_delta_db = abs(fast_db - record_db)
-print record_db fast_db fast_delta_db
+* rise is channel 4's positive step and fall channel 5's negative one
+foreach k 4 5
+  meas tran out_a$k find v(out$k) at=$&ta
+  meas tran out_b$k find v(out$k) at=$&tb
+  meas tran out_c$k find v(out$k) at=$&tc
+  meas tran out_d$k find v(out$k) at=$&td
+  meas tran in_a$k find v(s$k) at=$&ta
+  meas tran in_b$k find v(s$k) at=$&tb
+  meas tran in_c$k find v(s$k) at=$&tc
+  meas tran in_d$k find v(s$k) at=$&td
+  let record_db$k = 20 * log10(abs((out_b$k - out_a$k) / (in_b$k - in_a$k)))
+  let fast_db$k = 20 * log10(abs((out_d$k - out_c$k) / (in_d$k - in_c$k)))
+end
+let record_rise_db = record_db4
+let record_fall_db = record_db5
+let fast_rise_db = fast_db4
+let fast_fall_db = fast_db5
+let fast_delta_rise_db = abs(fast_rise_db - record_rise_db)
+let fast_delta_fall_db = abs(fast_fall_db - record_fall_db)
+print record_rise_db record_fall_db fast_rise_db fast_fall_db fast_delta_rise_db fast_delta_fall_db
+
+* ROW FIGURES
+* The record figure is the sign whose gain lies nearer a bound of the 17 to 22 dB window, and the fast
+* match is the worse sign.
+let margin_rise = min(record_rise_db - 17, 22 - record_rise_db)
+let margin_fall = min(record_fall_db - 17, 22 - record_fall_db)
+if margin_rise lt margin_fall
+  let record_db = record_rise_db
+  let fast_db = fast_rise_db
+else
+  let record_db = record_fall_db
+  let fast_db = fast_fall_db
+end
+let fast_delta_db = max(fast_delta_rise_db, fast_delta_fall_db)
+let margin_db = min(margin_rise, margin_fall)
+print record_db fast_db fast_delta_db margin_db
 
 * M1 HEADROOM
 let m1_vsd_trace = v(xcol.vddp4) - v(xcol.xpix4.d1)
