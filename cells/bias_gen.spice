@@ -4,11 +4,11 @@
 xn0 IREF IREF VSS VSS sg13_hv_nmos w=14.4u l=16u ng=4 ; gm/ID 8 at L 16u: 0.139 uA/um (tt), 2 uA, long to keep its flicker out of every mirror
 xn1 VB IREF VSS VSS sg13_hv_nmos w=3.6u l=8u ng=1
 xn2 VC2 IREF VSS VSS sg13_hv_nmos w=3.6u l=8u ng=1
-xn3 VBP IREF VSS VSS sg13_hv_nmos w=7.2u l=8u ng=2
+xn3 VBP IREF VSS VSS sg13_hv_nmos w=3.6u l=8u ng=1 ; 1 uA
 
 * PIXEL REPLICA, VB
-* M1 and M2 at a quarter of the pixel width, M1 held at the pixel's VSD
-xp1 P1 VB VDDP VDDP sg13_hv_pmos w=9.125u l=1.1u ng=1
+* M1 at 1 uA of the pixel's 4.4 uA and M2 at a quarter of the pixel width, M1 held at the pixel's VSD
+xp1 P1 VB VDDP VDDP sg13_hv_pmos w=7.68u l=1.1u ng=1
 xp2 VB VC2 P1 VDDP sg13_hv_pmos w=6.5u l=0.45u ng=1
 
 * CASCODE REPLICA, VC2
@@ -17,10 +17,10 @@ xp3 VC2 VC2 P2 VDDP sg13_hv_pmos w=6.5u l=0.45u ng=1
 
 * SINK REPLICA, VSNK
 * A whole pixel replica feeds the sink replica, so the sink follows the pixel current.
-xp4 P4 VB VDDP VDDP sg13_hv_pmos w=9.125u l=1.1u ng=1
+xp4 P4 VB VDDP VDDP sg13_hv_pmos w=7.68u l=1.1u ng=1
 xp5 VSNK VC2 P4 VDDP sg13_hv_pmos w=6.5u l=0.45u ng=1
 xn4 VSNK VSNK YS YS sg13_lv_nmos w=4u l=1u ng=1 ; holds the replica drain near VRST
-xn5 YS VSNK VSS VSS sg13_hv_nmos w=3.6u l=8u ng=1
+xn5 YS VSNK VSS VSS sg13_hv_nmos w=3.273u l=8u ng=1 ; the sink at 4.4 times its 1 uA
 
 * PSEUDO-RESISTOR BIASES, VPR AND VSF
 * Each replica has a thousand pseudo-resistor fingers at 0.1 nA, so a finger in a pixel or in the
@@ -35,15 +35,17 @@ xn12 VSF NA VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
 xp14 VSF VSF SFL SFL sg13_hv_pmos w=150u l=4u ng=1000
 
 * VB COPY
-xn13 VBR IREF VSS VSS sg13_hv_nmos w=3.6u l=8u ng=1
-xp15 P15 VBR VDDP VDDP sg13_hv_pmos w=9.125u l=1.1u ng=1
-xp16 VBR VC2 P15 VDDP sg13_hv_pmos w=6.5u l=0.45u ng=1
+* A quarter of the replica at a quarter of its current keeps its VSG. Its 0.1 nA load is nothing to it.
+xn13 VBR IREF VSS VSS sg13_hv_nmos w=0.9u l=8u ng=1 ; 0.25 uA
+xp15 P15 VBR VDDP VDDP sg13_hv_pmos w=1.92u l=1.1u ng=1
+xp16 VBR VC2 P15 VDDP sg13_hv_pmos w=1.625u l=0.45u ng=1
 
 * VSNK COPY
-xp17 P17 VB VDDP VDDP sg13_hv_pmos w=9.125u l=1.1u ng=1
-xp18 VSNKR VC2 P17 VDDP sg13_hv_pmos w=6.5u l=0.45u ng=1
-xn14 VSNKR VSNKR YR YR sg13_lv_nmos w=4u l=1u ng=1
-xn15 YR VSNKR VSS VSS sg13_hv_nmos w=3.6u l=8u ng=1
+* A quarter of the sink replica, as the VB copy
+xp17 P17 VB VDDP VDDP sg13_hv_pmos w=1.92u l=1.1u ng=1
+xp18 VSNKR VC2 P17 VDDP sg13_hv_pmos w=1.625u l=0.45u ng=1
+xn14 VSNKR VSNKR YR YR sg13_lv_nmos w=1u l=1u ng=1
+xn15 YR VSNKR VSS VSS sg13_hv_nmos w=0.818u l=8u ng=1
 
 * LINE RESET
 * While RST_N is low both lines sit at VSS and every pseudo-resistor finger conducts. The VPR
@@ -63,7 +65,7 @@ xp22 SFL VSS VSNKR VSNKR sg13_lv_pmos w=0.15u l=15u ng=1 ; about 0.1 uA at VSG 0
 xcvsf VSF VSS cap_cmim w=36.5u l=36.5u ; 2 pF
 
 * BUFFER BIAS, VBP
-xp6 VBP VBP VDD VDD sg13_lv_pmos w=4u l=4u ng=1 ; gm/ID 8 at L 4u: 0.55 uA/um (tt), 2 uA
+xp6 VBP VBP VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ; gm/ID 8 at L 4u: 0.55 uA/um (tt), 1 uA
 xcbp VBP VDD cap_cmim w=57.7u l=57.7u ; 5 pF, diode noise above 500 kHz
 
 * VRST LEVEL
@@ -98,29 +100,29 @@ xcgx8 GX VSS cap_cmim w=57.7u l=57.7u
 * within 50 ns into its decoupling and Ci.
 * The current source takes VBP through a 20 kHz filter, because the VBP diode and its mirror
 * otherwise reach VRST up to 500 kHz with six times their current noise.
-xrbf VBP VBF VSS rhigh w=0.5u l=33.3u b=7 ; 870 kOhm
+xrbf VBP VBF VSS rhigh w=0.5u l=33.3u b=7 ; 880 kOhm in the model, 800 kOhm by the PCell formula
 xcbf VBF VDD cap_cmim w=57.7u l=57.7u ; 5 pF
 xcbf2 VBF VDD cap_cmim w=57.7u l=57.7u
-xp8 D VBF VDD VDD sg13_lv_pmos w=24u l=4u ng=6 ; six times xp6, 12 uA, which also sets the slew after a kick
+xp8 D VBF VDD VDD sg13_lv_pmos w=24u l=4u ng=6 ; twelve times xp6, 12 uA, which also sets the slew after a kick
 xn8 D GX VRST_S VRST_S sg13_lv_nmos w=48u l=2u ng=6 ; 0.25 uA/um, as the buffer input
 xn9 VRST D VSS VSS sg13_hv_nmos w=8u l=1u ng=1 ; gm/ID 10 at L 1u: 1.48 uA/um (tt)
-xrz D DZ VSS rhigh w=0.5u l=12.2u b=1 ; 82 kOhm
+xrz D DZ VSS rhigh w=0.5u l=12.2u b=1 ; 82 kOhm in the model, 74 kOhm by the PCell formula
 xcz DZ VSS cap_cmim w=63.2u l=63.2u ; 6 pF
 xcdec1 VRST VSS cap_cmim w=51.6u l=51.6u ; 4 pF
 xcdec2 VRST VSS cap_cmim w=51.6u l=51.6u
 
 * DUMP NODE
 * PMOS follower, which sinks the overlap charge at once and sources only its 2 uA
-xp9 VDMP VBP VDD VDD sg13_lv_pmos w=4u l=4u ng=1
+xp9 VDMP VBP VDD VDD sg13_lv_pmos w=4u l=4u ng=1 ; 2 uA
 xp10 VSS T0 VDMP VDMP sg13_lv_pmos w=8u l=0.5u ng=1 ; gm/ID 18 at L 0.5u: 0.49 uA/um (tt), puts VDMP 10 to 20 mV under VRST
 xcdmp VDMP VSS cap_cmim w=36.5u l=36.5u ; 2 pF
 
 * CASCODE GATE, VCG
 * W = 0.6 VDD + 0.4 VSG tracks the cascode over corners. The replica runs at a third of the
 * cascode density, which lifts W about 35 mV above the divider tap.
-xrt VDD WR VSS rhigh w=0.5u l=33.3u b=3 ; 400 kOhm
-xp11 VCG VCG WR WR sg13_hv_pmos w=9.75u l=0.45u ng=3
-xrb VCG VSS VSS rhigh w=0.5u l=33.2u b=5 ; 600 kOhm
-xcvcg VCG VSS cap_cmim w=57.7u l=57.7u ; 5 pF, divider noise above 130 kHz
+xrt VDD WR VSS rhigh w=0.5u l=66.6u b=3 ; 870 kOhm
+xp11 VCG VCG WR WR sg13_hv_pmos w=4.875u l=0.45u ng=3 ; 0.55 uA of divider current
+xrb VCG VSS VSS rhigh w=0.5u l=66.4u b=5 ; 1.3 MOhm
+xcvcg VCG VSS cap_cmim w=57.7u l=57.7u ; 5 pF, divider noise above 65 kHz
 
 .ends bias_gen

@@ -3,11 +3,11 @@
 * FOLLOWER
 * 0.25 uA/um at L 2u gives gm/ID near 20 (tt), and 16 um2 keeps the flicker low
 XM1 D IN SENSE SENSE sg13_lv_nmos w=8u l=2u ng=1
-* gm/ID 8 at L 4u: 0.55 uA/um (tt), so W 4u for 2 uA
-XM2 D VBP VDD VDD sg13_lv_pmos w=4u l=4u ng=1
+* three halves of the VBP diode, 1.5 uA
+XM2 D VBP VDD VDD sg13_lv_pmos w=3u l=4u ng=1
 
 * SHUNT
-* gm/ID 10 at L 2u: 0.66 uA/um and VGS 0.75 V (tt), so W 3u for 2 uA
+* gm/ID 10 at L 2u: 0.66 uA/um and VGS 0.75 V (tt)
 XM3 OUT D VSS VSS sg13_hv_nmos w=3u l=2u ng=1
 
 * COMPENSATION
