@@ -264,6 +264,12 @@ def gains(found):
     return figures
 
 
+def measured_noise(found, mode):
+    """The block measurements that the noise parts of one mode are referred through."""
+    return {"ci": found[f"{mode}_ci_f"], "hold": found[f"{mode}_hold_f"], "buffer_gain": found["buffer_gain"],
+            "memory": found[f"{mode}_memory"]}
+
+
 def main():
     try:
         header, netlist, folder = spice.corner_files()
@@ -297,8 +303,7 @@ def main():
 
     noise_figures = {}
     for mode in MODES:
-        total, lfp, parts, _ = noise.mode_figures(mode, *data, kelvin, ci=found[f"{mode}_ci_f"],
-                                                  hold=found[f"{mode}_hold_f"])
+        total, lfp, parts, _ = noise.mode_figures(mode, data, kelvin, **measured_noise(found, mode))
         noise_figures[mode] = {"total": total, "lfp": lfp, "parts": parts}
         for name, value in parts.items():
             print(f"{mode}_{name}_uvrms = {value * 1e6:.4g}")
@@ -315,7 +320,7 @@ def main():
     for mode, timing in MODES.items():
         grid = np.geomspace(SPECTRUM_LOW_HZ, 0.999 * timing["rate_hz"] / 2, SPECTRUM_POINTS)
         spectra[mode] = {"frequency_hz": list(grid), "psd_v2_per_hz": list(noise.input_spectrum(
-            mode, grid, *data, kelvin, ci=found[f"{mode}_ci_f"], hold=found[f"{mode}_hold_f"]))}
+            mode, grid, data, kelvin, **measured_noise(found, mode)))}
     (folder / "model_parameters.json").write_text(json.dumps(
         {"corner": os.environ.get("SIGNOFF_CORNER", ""), "parameters": found, "figures": figures,
          "transistor_gain_db": measured, "noise": noise_figures, "spectra": spectra, "crosstalk": residues}, indent=1, default=float))

@@ -29,7 +29,22 @@ wrdata {folder}/signal.dat v(int,vrst)
 alter vsig acmag=0
 alter iprobe acmag=1
 ac dec {points} {start} {stop}
-wrdata {folder}/impedance.dat v(int,vrst)"""
+wrdata {folder}/impedance.dat v(int,vrst)
+alter iprobe acmag=0
+alter iquiet acmag=1
+ac lin 1 {probe} {probe}
+wrdata {folder}/buffer_gain.dat v(outq) v(quiet)"""
+
+FAST_CONTROL = """
+alter vsig acmag=0
+alter iprobe acmag=1
+ac lin 1 {probe} {probe}
+wrdata {folder}/fast_impedance.dat v(int,vrst)"""
+
+BUFFER_PROBE = """
+* BUFFER GAIN PROBE
+iquiet 0 quiet dc 0 ac 0
+"""
 
 
 def read_table(path, width):
@@ -87,47 +102,13 @@ def in_band_load(signal, impedance, frequency, probe=PROBE_HZ):
     return transconductance, admittance.imag / (2 * np.pi * probe)
 
 
-def mode_figures(mode, frequency, current_psd, vrst_f, vrst_psd, buffer_f, buffer_psd, gm, capacitance, kelvin,
-                 ci=None, hold=None):
-    """Input-referred band noise of one mode, with its parts, in V rms.
-
-    The INT current is integrated over the window and referred by the in-band transconductance, so a
-    source behind the wire pole keeps the signal's own filtering. VRST, reset and hold noise are voltages
-    sampled at the slot end, referred by the integrator gain. ci and hold, where given, are the mode's
-    measured INT and hold capacitances in place of the record INT capacitance and the drawn hold value.
-    """
-    timing = MODES[mode]
-    window, rate = timing["integration_s"], timing["rate_hz"]
-    ci = capacitance * timing["ci_share"] if ci is None else ci
-    gain = gm * window / ci
-    hold = timing["hold_f"] if hold is None else hold
-    input_psd = current_psd / gm ** 2
-    parts = {
-        "pixel_wire_sink": folding.band_rms(frequency, input_psd, window, rate, *AP_BAND),
-        "reset_ktc": folding.sampled_white_rms(folding.ktc(ci, kelvin), rate, *AP_BAND) / gain,
-        "hold_ktc": folding.sampled_white_rms(folding.ktc(hold * ci / (hold + ci), kelvin), rate, *AP_BAND) / gain,
-        "vrst": folding.band_rms(vrst_f, vrst_psd, 0.0, rate, *AP_BAND) / gain,
-        "buffer": folding.band_rms(buffer_f, buffer_psd, 0.0, rate, *AP_BAND) / gain,
-    }
-    total = float(np.sqrt(sum(value ** 2 for value in parts.values())))
-    sampled_share = (LFP_BAND[1] - LFP_BAND[0]) / (AP_BAND[1] - AP_BAND[0])
-    lfp = float(np.sqrt(folding.band_rms(frequency, input_psd, window, rate, *LFP_BAND) ** 2
-                        + sum(value ** 2 for key, value in parts.items() if key != "pixel_wire_sink") * sampled_share))
-    return total, lfp, parts, gain
-
-
-def input_spectrum(mode, grid, frequency, current_psd, vrst_f, vrst_psd, buffer_f, buffer_psd, gm, capacitance, kelvin,
-                   ci=None, hold=None):
-    """One-sided PSD (V^2/Hz) of the sampled output of one mode, referred to the input, on grid (below half
-    the sample rate). Its integral over a band gives the band figures of mode_figures."""
-    timing = MODES[mode]
-    window, rate = timing["integration_s"], timing["rate_hz"]
-    ci = capacitance * timing["ci_share"] if ci is None else ci
-    hold = timing["hold_f"] if hold is None else hold
-    gain = gm * window / ci
-    sampled_white = (folding.ktc(ci, kelvin) + folding.ktc(hold * ci / (hold + ci), kelvin)) / (rate / 2)
-    voltages = folding.folded_psd(vrst_f, vrst_psd, 0.0, rate, grid) + folding.folded_psd(buffer_f, buffer_psd, 0.0, rate, grid)
-    return folding.folded_psd(frequency, current_psd / gm ** 2, window, rate, grid) + (voltages + sampled_white) / gain ** 2
+def hold_response(frequency, memory, rate):
+    """|H|^2 of the hold's memory at each frequency: a first-order filter at the sample rate that keeps
+    memory of the old level at each sample, unity at DC."""
+    if not 0 <= memory < 1:
+        raise RuntimeError(f"a hold memory of {memory:.4g} is not a share")
+    phase = 2 * np.pi * np.asarray(frequency, float) / rate
+    return (1 - memory) ** 2 / (1 - 2 * memory * np.cos(phase) + memory ** 2)
 
 
 class NoiseRun(NamedTuple):
@@ -139,15 +120,125 @@ class NoiseRun(NamedTuple):
     buffer_psd: np.ndarray
     gm: float
     capacitance: float
+    fast_capacitance: float
+    buffer_gain: float
+
+
+class Setting(NamedTuple):
+    window: float
+    rate: float
+    ci: float
+    hold: float
+    gain: float
+    buffer_gain: float
+    memory: float
+
+
+def setting(mode, run, ci=None, hold=None, buffer_gain=None, memory=None):
+    """The mode's timing and capacitances. Without measured values the INT capacitance is the one the run
+    read in that mode, the hold is the drawn one, and the memory is the hold's share of both."""
+    timing = MODES[mode]
+    if ci is None:
+        ci = run.capacitance if mode == "record" else run.fast_capacitance
+    hold = timing["hold_f"] if hold is None else hold
+    buffer_gain = run.buffer_gain if buffer_gain is None else buffer_gain
+    memory = hold / (hold + ci) if memory is None else memory
+    window = timing["integration_s"]
+    return Setting(window, timing["rate_hz"], ci, hold, run.gm * window / ci, buffer_gain, memory)
+
+
+def part_spectra(mode, grid, run, kelvin, **measured):
+    """Input-referred PSD (V^2/Hz) of each noise part in the sampled output, on grid (below half the
+    sample rate).
+
+    The INT current is integrated over the window and referred by the in-band transconductance, so a
+    source behind the wire pole keeps the signal's own filtering. VRST, reset and hold noise are voltages
+    sampled at the slot end and referred by the integrator gain. The buffer follows the hold, so its noise
+    is referred through the buffer gain and the hold's memory response as well.
+    """
+    mode_setting = setting(mode, run, **measured)
+    window, rate, ci, hold, gain = mode_setting[:5]
+    sampled = 1 / (rate / 2) / gain ** 2
+    buffer_gain = gain * mode_setting.buffer_gain
+    return {
+        "pixel_wire_sink": folding.folded_psd(run.frequency, run.current_psd / run.gm ** 2, window, rate, grid),
+        "reset_ktc": np.full(len(grid), folding.ktc(ci, kelvin) * sampled),
+        "hold_ktc": np.full(len(grid), folding.ktc(hold * ci / (hold + ci), kelvin) * sampled),
+        "vrst": folding.folded_psd(run.vrst_f, run.vrst_psd, 0.0, rate, grid) / gain ** 2,
+        "buffer": folding.folded_psd(run.buffer_f, run.buffer_psd, 0.0, rate, grid) / buffer_gain ** 2
+                  / hold_response(grid, mode_setting.memory, rate),
+    }
+
+
+def band_parts(mode, run, kelvin, band, points=400, **measured):
+    """RMS of each part over the band (Hz), folded from its spectrum."""
+    low, high = band
+    if not 0 < low < high < MODES[mode]["rate_hz"] / 2:
+        raise RuntimeError(f"the band {low}..{high} Hz does not lie below half the sample rate")
+    grid = np.geomspace(low, high, points)
+    return {name: float(np.sqrt(np.trapezoid(psd, grid)))
+            for name, psd in part_spectra(mode, grid, run, kelvin, **measured).items()}
+
+
+def mode_figures(mode, run, kelvin, **measured):
+    """Input-referred noise of one mode in V rms: the AP band total, the LFP band total, the AP band parts
+    and the integrator gain. measured may hold ci, hold, buffer_gain and memory of the mode."""
+    parts = band_parts(mode, run, kelvin, AP_BAND, **measured)
+    lfp = band_parts(mode, run, kelvin, LFP_BAND, **measured)
+    total = float(np.sqrt(sum(value ** 2 for value in parts.values())))
+    lfp_total = float(np.sqrt(sum(value ** 2 for value in lfp.values())))
+    return total, lfp_total, parts, setting(mode, run, **measured).gain
+
+
+def input_spectrum(mode, grid, run, kelvin, **measured):
+    """One-sided PSD (V^2/Hz) of the sampled output of one mode, referred to the input, on grid (below half
+    the sample rate). Its integral over a band gives the band figures of mode_figures."""
+    return sum(part_spectra(mode, grid, run, kelvin, **measured).values())
+
+
+def fast_deck(text):
+    """The noise deck's integrator core in fast mode: HALF open and CIB parked on VRST."""
+    record = "ch8 0 vdd vdd 0 0 vdd\n"
+    if text.count(record) != 1:
+        raise RuntimeError("the noise deck has no single integrator core with record-mode switch states")
+    return text.replace(record, "ch8 0 vdd 0 vdd vdd 0\n")
+
+
+def probe_capacitance(path, frequency=PROBE_HZ):
+    """INT capacitance from one AC point of v(INT, VRST) for a 1 A probe current."""
+    found_f, impedance = response(path)
+    if len(found_f) != 1 or abs(found_f[0] - frequency) > 1e-6 * frequency:
+        raise RuntimeError(f"{path} is not one point at {frequency:.4g} Hz")
+    admittance = 1 / impedance[0]
+    if admittance.imag <= 0:
+        raise RuntimeError(f"{path}: INT does not look capacitive ({admittance:.4g} S)")
+    return admittance.imag / (2 * np.pi * frequency)
+
+
+def follower_gain(path, frequency=PROBE_HZ):
+    """Small-signal gain of the quiet buffer copy, from one AC point of its output and input."""
+    data = read_table(path, 6)
+    if data.shape[0] != 1 or abs(data[0, 0] - frequency) > 1e-6 * frequency:
+        raise RuntimeError(f"{path} is not one point at {frequency:.4g} Hz")
+    output, input_ = complex(data[0, 1], data[0, 2]), complex(data[0, 4], data[0, 5])
+    if abs(input_) == 0:
+        raise RuntimeError(f"{path}: the buffer input carries no signal")
+    gain = output / input_
+    if not 0.5 < gain.real < 1.05:
+        raise RuntimeError(f"{path}: buffer gain {gain:.4g} is not a follower's")
+    return abs(gain)
 
 
 def simulate(header, netlist, folder):
-    """The noise deck at the corner, read back as the INT noise current, the VRST and buffer spectra and the
-    in-band load."""
-    body = (ROOT / "benches/noise.sp").read_text().split("\n", 1)[1]
-    written = ("integrator.dat", "vrst.dat", "buffer.dat", "signal.dat", "impedance.dat")
+    """The noise deck at the corner, read back as the INT noise current, the VRST and buffer spectra, the
+    in-band load, the fast-mode INT capacitance and the buffer gain."""
+    body = (ROOT / "benches/noise.sp").read_text().split("\n", 1)[1] + BUFFER_PROBE
+    written = ("integrator.dat", "vrst.dat", "buffer.dat", "signal.dat", "impedance.dat", "buffer_gain.dat")
     spice.run(folder, "noise_run", spice.deck_text("noise of one pixel in its integrate state", header, netlist, body,
-                                                  CONTROL.format(folder=folder, **SWEEP)), written)
+                                                  CONTROL.format(folder=folder, probe=PROBE_HZ, **SWEEP)), written)
+    spice.run(folder, "noise_fast", spice.deck_text("INT capacitance of the noise deck in fast mode", header, netlist,
+                                                    fast_deck(body), FAST_CONTROL.format(folder=folder, probe=PROBE_HZ)),
+              ("fast_impedance.dat",))
     frequency, output_psd = spectrum(folder / "integrator.dat")
     vrst_f, vrst_psd = spectrum(folder / "vrst.dat")
     buffer_f, buffer_psd = spectrum(folder / "buffer.dat")
@@ -157,7 +248,8 @@ def simulate(header, netlist, folder):
         raise RuntimeError("the two AC sweeps do not share one frequency grid")
     current_psd = integrator_current(frequency, output_psd, at_frequency(impedance_f, impedance, frequency))
     gm, capacitance = in_band_load(signal, impedance, impedance_f)
-    return NoiseRun(frequency, current_psd, vrst_f, vrst_psd, buffer_f, buffer_psd, gm, capacitance)
+    return NoiseRun(frequency, current_psd, vrst_f, vrst_psd, buffer_f, buffer_psd, gm, capacitance,
+                    probe_capacitance(folder / "fast_impedance.dat"), follower_gain(folder / "buffer_gain.dat"))
 
 
 def main():
@@ -165,20 +257,22 @@ def main():
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     try:
         run = simulate(header, netlist, folder)
+        figures = {mode: mode_figures(mode, run, kelvin) for mode in MODES}
+        lfp = band_parts("record", run, kelvin, LFP_BAND)
     except RuntimeError as error:
         sys.exit(str(error))
-    gm, capacitance = run.gm, run.capacitance
 
     print("note: figures are .noise estimates folded by the model; they exclude the electrode's own thermal noise")
-    print(f"signal_gm_us = {gm * 1e6:.4g}")
-    print(f"ci_record_pf = {capacitance * 1e12:.4g}")
-    figures = {}
-    for mode in ("record", "fast"):
-        total, lfp, parts, gain = mode_figures(mode, *run, kelvin)
-        figures[mode] = (total, lfp)
+    print(f"signal_gm_us = {run.gm * 1e6:.4g}")
+    print(f"ci_record_pf = {run.capacitance * 1e12:.4g}")
+    print(f"ci_fast_pf = {run.fast_capacitance * 1e12:.4g}")
+    print(f"buffer_gain = {run.buffer_gain:.4f}")
+    for mode, (_, _, parts, gain) in figures.items():
         print(f"{mode}_int_gain = {gain:.4g}")
         for name, value in parts.items():
             print(f"{mode}_{name}_uvrms = {value * 1e6:.4g}")
+    for name, value in lfp.items():
+        print(f"record_lfp_{name}_uvrms = {value * 1e6:.4g}")
     print(f"record_ap_uvrms = {figures['record'][0] * 1e6:.4g}")
     print(f"fast_ap_uvrms = {figures['fast'][0] * 1e6:.4g}")
     print(f"record_lfp_uvrms = {figures['record'][1] * 1e6:.4g}")

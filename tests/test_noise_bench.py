@@ -103,21 +103,23 @@ def test_white_current_behind_the_pole_folds_as_filtered():
     assert total == pytest.approx(WHITE / GM ** 2 / (2 * window) * filtered_share, rel=0.01)
 
 
-def test_record_and_fast_gain_follow_window_over_capacitance():
-    grid = np.geomspace(0.1, 2e8, 2000)
+def flat_run(gm=60e-6, capacitance=15e-12, fast_capacitance=7.5e-12, buffer_gain=1.0):
+    grid = np.geomspace(0.1, 2e7, 2000)
     flat = np.full_like(grid, 1e-18)
-    record = noise.mode_figures("record", grid, flat * 1e-12, grid, flat, grid, flat, 60e-6, 15e-12, 300)
-    fast = noise.mode_figures("fast", grid, flat * 1e-12, grid, flat, grid, flat, 60e-6, 15e-12, 300)
+    return noise.NoiseRun(grid, flat * 1e-12, grid, flat, grid, flat, gm, capacitance, fast_capacitance, buffer_gain)
+
+
+def test_record_and_fast_gain_follow_window_over_capacitance():
+    record = noise.mode_figures("record", flat_run(), 300)
+    fast = noise.mode_figures("fast", flat_run(), 300)
     assert record[3] == pytest.approx(10.0)
     assert fast[3] == pytest.approx(10.0)
     assert fast[2]["reset_ktc"] == pytest.approx(record[2]["reset_ktc"] * np.sqrt(2) * np.sqrt(0.5), rel=1e-6)
 
 
 def test_current_refers_by_the_in_band_transconductance():
-    grid = np.geomspace(0.1, 2e8, 2000)
-    flat = np.full_like(grid, 1e-18)
-    low = noise.mode_figures("record", grid, flat * 1e-12, grid, flat, grid, flat, 30e-6, 15e-12, 300)
-    high = noise.mode_figures("record", grid, flat * 1e-12, grid, flat, grid, flat, 60e-6, 15e-12, 300)
+    low = noise.mode_figures("record", flat_run(gm=30e-6), 300)
+    high = noise.mode_figures("record", flat_run(gm=60e-6), 300)
     assert low[2]["pixel_wire_sink"] == pytest.approx(2 * high[2]["pixel_wire_sink"], rel=1e-9)
 
 
@@ -128,12 +130,128 @@ def test_corner_header_follows_the_deck_defaults():
 
 
 def test_input_spectrum_integrates_to_the_band_figure():
-    grid = np.geomspace(0.1, 2e8, 2000)
-    flat = np.full_like(grid, 1e-18)
-    run = (grid, flat * 1e-12, grid, flat * 4, grid, flat, 60e-6, 15e-12)
-    total = noise.mode_figures("record", *run, 300)[0]
-    band = np.geomspace(*noise.AP_BAND, 4000)
-    spectrum = noise.input_spectrum("record", band, *run, 300)
+    run = flat_run()._replace(vrst_psd=np.full(2000, 4e-18))
+    total = noise.mode_figures("record", run, 300)[0]
+    band = np.geomspace(*noise.AP_BAND, 2000)
+    spectrum = noise.input_spectrum("record", band, run, 300)
     assert np.sqrt(np.trapezoid(spectrum, band)) == pytest.approx(total, rel=1e-3)
-    fast = noise.input_spectrum("fast", band, *run, 300)
+    fast = noise.input_spectrum("fast", band, run, 300)
     assert not np.allclose(fast, spectrum, rtol=1e-3, atol=0)
+
+
+# VOLTAGE PARTS
+# Spectra that end at 15 kHz have no image inside either band, so each part is its own band integral.
+SHORT = np.geomspace(0.1, 15e3, 3000)
+FLICKER = 1e-12                                           # V^2 at 1 Hz, falling as 1/f
+KELVIN = 300.0
+
+
+def voltage_run(vrst_psd=None, buffer_psd=None, buffer_gain=1.0, fast_capacitance=7.5e-12):
+    quiet = np.zeros_like(SHORT)
+    return noise.NoiseRun(SHORT, quiet, SHORT, quiet if vrst_psd is None else vrst_psd, SHORT,
+                          quiet if buffer_psd is None else buffer_psd, 60e-6, 15e-12, fast_capacitance, buffer_gain)
+
+
+def test_vrst_flicker_folds_over_the_lfp_band():
+    # a 1/f spectrum holds K ln(high / low) in a band: ln(1000) in the LFP band, ln(25) in the AP band,
+    # far more at low frequency than a white share of the AP figure
+    run = voltage_run(vrst_psd=FLICKER / SHORT)
+    total, lfp, parts, gain = noise.mode_figures("record", run, KELVIN)
+    assert gain == pytest.approx(10.0)
+    assert parts["vrst"] == pytest.approx(np.sqrt(FLICKER * np.log(25)) / 10, rel=1e-3)
+    lfp_parts = noise.band_parts("record", run, KELVIN, noise.LFP_BAND)
+    assert lfp_parts["vrst"] == pytest.approx(np.sqrt(FLICKER * np.log(1000)) / 10, rel=1e-3)
+    white_lfp = np.sqrt(lfp_parts["reset_ktc"] ** 2 + lfp_parts["hold_ktc"] ** 2)
+    assert lfp == pytest.approx(np.hypot(lfp_parts["vrst"], white_lfp), rel=1e-6)
+
+
+def test_white_sampled_parts_take_their_share_of_each_band():
+    run = voltage_run()
+    ap = noise.band_parts("record", run, KELVIN, noise.AP_BAND)
+    lfp = noise.band_parts("record", run, KELVIN, noise.LFP_BAND)
+    reset = np.sqrt(noise.folding.ktc(15e-12, KELVIN)) / 10
+    assert ap["reset_ktc"] == pytest.approx(reset * np.sqrt(7200 / 20000), rel=1e-6)
+    assert lfp["reset_ktc"] == pytest.approx(reset * np.sqrt(999 / 20000), rel=1e-6)
+    hold = np.sqrt(noise.folding.ktc(1.5e-12 * 15e-12 / 16.5e-12, KELVIN)) / 10
+    assert ap["hold_ktc"] == pytest.approx(hold * np.sqrt(7200 / 20000), rel=1e-6)
+
+
+def test_buffer_noise_refers_through_the_buffer_gain():
+    white = np.full_like(SHORT, 1e-16)
+    half = noise.band_parts("record", voltage_run(buffer_psd=white, buffer_gain=0.5), KELVIN, noise.AP_BAND, memory=0.0)
+    unity = noise.band_parts("record", voltage_run(buffer_psd=white, buffer_gain=1.0), KELVIN, noise.AP_BAND, memory=0.0)
+    assert unity["buffer"] == pytest.approx(np.sqrt(1e-16 * 7200) / 10, rel=1e-3)
+    assert half["buffer"] == pytest.approx(2 * unity["buffer"], rel=1e-9)
+
+
+def test_buffer_noise_refers_through_the_hold_memory():
+    # 1 / |H|^2 = (1 + m^2 - 2 m cos(2 pi f / r)) / (1 - m)^2, integrated over the band
+    memory, rate = 0.5, noise.MODES["record"]["rate_hz"]
+    low, high = noise.AP_BAND
+    sine = rate / (2 * np.pi) * (np.sin(2 * np.pi * high / rate) - np.sin(2 * np.pi * low / rate))
+    expected = np.sqrt(1e-16 * ((1 + memory ** 2) * (high - low) - 2 * memory * sine)) / (1 - memory) / 10
+    run = voltage_run(buffer_psd=np.full_like(SHORT, 1e-16))
+    found = noise.band_parts("record", run, KELVIN, noise.AP_BAND, points=4000, memory=memory)
+    assert found["buffer"] == pytest.approx(expected, rel=1e-4)
+
+
+def test_hold_memory_defaults_to_the_hold_share_of_the_mode():
+    run = voltage_run(fast_capacitance=9e-12)
+    assert noise.setting("record", run).memory == pytest.approx(1.5 / 16.5)
+    assert noise.setting("fast", run).memory == pytest.approx(1.5 / 10.5)
+
+
+def test_hold_response_is_unity_at_dc_and_falls_to_nyquist():
+    rate = 40e3
+    assert noise.hold_response([1e-9, rate / 2], 0.25, rate) == pytest.approx([1.0, (0.75 / 1.25) ** 2])
+    assert noise.hold_response([rate / 4], 0.0, rate) == pytest.approx([1.0])
+    with pytest.raises(RuntimeError):
+        noise.hold_response([1.0], 1.0, rate)
+
+
+def test_fast_mode_uses_the_measured_fast_capacitance():
+    # 0.25 pF of INT does not halve, so fast mode sees 7.75 pF, not 7.5
+    run = voltage_run(fast_capacitance=7.75e-12)
+    _, _, parts, gain = noise.mode_figures("fast", run, KELVIN)
+    window = noise.MODES["fast"]["integration_s"]
+    assert gain == pytest.approx(60e-6 * window / 7.75e-12, rel=1e-9)
+    rate = noise.MODES["fast"]["rate_hz"]
+    expected = np.sqrt(noise.folding.ktc(7.75e-12, KELVIN) * 7200 / (rate / 2)) / gain
+    assert parts["reset_ktc"] == pytest.approx(expected, rel=1e-6)
+    assert noise.mode_figures("fast", run, KELVIN, ci=7.5e-12)[3] == pytest.approx(10.0)
+
+
+# FAST DECK AND PROBES
+
+def test_fast_deck_opens_half_and_parks_cib():
+    body = (noise.ROOT / "benches/noise.sp").read_text()
+    fast = noise.fast_deck(body)
+    assert "ch8 0 vdd 0 vdd vdd 0\n" in fast and "ch8 0 vdd vdd 0 0 vdd\n" not in fast
+    assert len(fast) == len(body)
+    with pytest.raises(RuntimeError):
+        noise.fast_deck(fast)
+
+
+def test_probe_capacitance_reads_one_point(tmp_path):
+    table = tmp_path / "fast_impedance.dat"
+    impedance = 1 / (1e-5 + 2j * np.pi * 1e3 * 7.75e-12)
+    table.write_text(f"1000 {impedance.real} {impedance.imag}\n")
+    assert noise.probe_capacitance(table) == pytest.approx(7.75e-12, rel=1e-9)
+    table.write_text(f"1000 {impedance.real} {-impedance.imag}\n")
+    with pytest.raises(RuntimeError):
+        noise.probe_capacitance(table)
+    table.write_text(f"2000 {impedance.real} {impedance.imag}\n")
+    with pytest.raises(RuntimeError):
+        noise.probe_capacitance(table)
+
+
+def test_follower_gain_is_output_over_input(tmp_path):
+    table = tmp_path / "buffer_gain.dat"
+    table.write_text("1000 0.4859 0.0 1000 0.5 0.0\n")
+    assert noise.follower_gain(table) == pytest.approx(0.9718)
+    table.write_text("1000 -0.4859 0.0 1000 0.5 0.0\n")
+    with pytest.raises(RuntimeError):
+        noise.follower_gain(table)
+    table.write_text("1000 0.4859 0.0\n")
+    with pytest.raises(RuntimeError):
+        noise.follower_gain(table)
