@@ -8,7 +8,7 @@ ROOT := $(CURDIR)
 
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all rtl gmid layout sim test clean crossings records datasheet
+.PHONY: all rtl gmid layout sim test clean crossings records datasheet mutants sine frequency-response
 
 all: rtl layout
 
@@ -90,3 +90,27 @@ datasheet: $(PYTHON)
 	test -n "$(RUN)" || { echo "name the sign-off run: make datasheet RUN=..."; exit 1; }
 	$(PYTHON) -m sim.characteristics build/signoff/column/spec "$(RUN)" doc/datasheet.md
 	$(PYTHON) -m model.datasheet_plots build/signoff/column/spec doc/gain_corners.png
+
+# FREQUENCY RESPONSE
+# Record and fast mode from the model parameters that the model bench of the last sign-off run left at
+# tt, named by RUN, with the transistor point of `make sine` where build/sine holds one. Run outside CI.
+frequency-response: $(PYTHON)
+	test -n "$(RUN)" || { echo "name the sign-off run: make frequency-response RUN=..."; exit 1; }
+	$(PYTHON) -m model.frequency_response build/signoff/column/spec/model/tt/model_parameters.json "$(RUN)" \
+	  doc/frequency_response.png build/sine/sine.txt
+
+# SINE AT 7.5 KHZ
+# Channel 4 of the schematic column at tt with a full-scale 7.5 kHz sine, its gain read by a fit. Run
+# outside CI; about 12 simulated frames a minute of CPU.
+sine: rtl $(PYTHON) build/spice/.spiceinit
+	rm -rf build/sine && mkdir -p build/sine
+	$(PYTHON) sim/by_hand.py benches/sine.sp build/sine/sine.sp --corner tt
+	cd build/sine && SPICE_USERINIT_DIR=$(ROOT)/build/spice ngspice -b sine.sp > sine.log 2>&1 || { tail -20 sine.log; exit 1; }
+	$(PYTHON) -m model.sine build/sine "make sine at $$(git describe --always --dirty), tt" > build/sine/sine.txt
+	cat build/sine/sine.txt
+
+# MUTANTS
+# Each planted bug under tests/cases/mutants applied to its own copy of the tree in a temporary folder,
+# with the model's tests run against it. Survivors are listed, not failed. Run outside CI.
+mutants: $(PYTHON)
+	$(PYTHON) tests/cases/mutants/run.py

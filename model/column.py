@@ -25,6 +25,7 @@ SAMPLES_BEFORE_STEP = 2
 SAMPLES_AFTER_STEP = 1
 SPECTRUM_LOW_HZ = 0.5
 SPECTRUM_POINTS = 300
+RESPONSE_POINTS = {"1k25": 1.25e3, "7k5": 7.5e3}
 
 
 # READERS
@@ -52,6 +53,28 @@ def gate_share(path):
     if not 0.5 < share.real < 1.0:
         raise RuntimeError(f"{path}: gate share {share:.4g} is not a capacitive divider")
     return abs(share)
+
+
+def highpass_corner(path):
+    """Frequency (Hz) where the gate's share of the electrode signal falls 3 dB under its value at the
+    sweep's top, from the low-frequency AC sweep."""
+    data = noise.read_table(path, 6)
+    frequency = data[:, 0]
+    if len(frequency) < 3 or np.any(np.diff(frequency) <= 0):
+        raise RuntimeError(f"{path} is not a rising sweep")
+    electrode = np.hypot(data[:, 4], data[:, 5])
+    if np.any(electrode == 0):
+        raise RuntimeError(f"{path}: the electrode node carries no signal")
+    share = np.hypot(data[:, 1], data[:, 2]) / electrode
+    level = share / share[-1]
+    below = np.flatnonzero(level < 1 / np.sqrt(2))
+    if len(below) == 0 or below[0] != 0:
+        raise RuntimeError(f"{path}: the sweep does not start under the high-pass corner")
+    if not np.array_equal(below, np.arange(len(below))) or len(below) == len(level):
+        raise RuntimeError(f"{path}: the share does not rise through its corner once")
+    last = below[-1]
+    decibels = 20 * np.log10(level[last:last + 2])
+    return float(np.exp(np.interp(-10 * np.log10(2), decibels, np.log(frequency[last:last + 2]))))
 
 
 def capacitance(path, frequency=PROBE_HZ):
@@ -140,6 +163,24 @@ def small_signal_gain(share_gate, transconductance, window, capacitance_f, buffe
     return share_gate * transconductance * window / capacitance_f * buffer_gain
 
 
+def frequency_response_db(frequency, found, mode="record"):
+    """Small-signal gain (dB) of the sampled output against input frequency (Hz): the settled gain with
+    the input's first-order high-pass, the window's sinc and the hold memory, which acts as a first-order
+    filter at the sample rate. Sampling makes that filter periodic in the rate, so a tone above half the
+    rate reads as its alias."""
+    timing = MODES[mode]
+    frequency = np.asarray(frequency, float)
+    if np.any(frequency <= 0):
+        raise RuntimeError("a frequency response needs positive frequencies")
+    ratio = frequency / found["highpass_hz"]
+    highpass = ratio / np.sqrt(1 + ratio ** 2)
+    window = np.abs(np.sinc(frequency * timing["integration_s"]))
+    hold = np.sqrt(noise.hold_response(frequency, found[f"{mode}_memory"], timing["rate_hz"]))
+    settled = small_signal_gain(found["gate_share"], found["gm_s"], timing["integration_s"], found[f"{mode}_ci_f"],
+                                found["buffer_gain"])
+    return 20 * np.log10(settled * highpass * window * hold)
+
+
 def sampled_tone(current, buffer, amplitude, window, capacitance_f, share, rate, tone=THD_TONE_HZ,
                  periods=THD_PERIODS, points=64):
     """Held output of a gate tone, each sample the window's average of the pixel's measured transfer."""
@@ -168,6 +209,11 @@ def harmonic_distortion_db(samples, periods=THD_PERIODS, harmonics=HARMONICS):
 def agreement_db(model_db, transistor_db):
     """Magnitude of the model's gain minus the transistors' gain."""
     return abs(model_db - transistor_db)
+
+
+def gain_error_db(figures, transistor_db):
+    """The model's step gain against the record deck's, because both read one step after two samples."""
+    return agreement_db(figures["step_gain_db"], transistor_db)
 
 
 def spread(values):
@@ -205,7 +251,7 @@ def simulate_blocks(header, netlist, folder):
     integrator = spice.bench_text("benches/model/integrator.sp", header, netlist)
     states = ("integrate", "open", "sample")
     spice.run(folder, "model_pixel", spice.bench_text("benches/model/pixel.sp", header, netlist),
-              ("pixel_transfer.dat", "pixel_input.dat"))
+              ("pixel_transfer.dat", "pixel_input.dat", "pixel_highpass.dat"))
     spice.run(folder, "model_integrator", integrator,
               tuple(f"record_{state}.dat" for state in states) + ("buffer_transfer.dat", "supply_power.txt"))
     spice.run(folder, "model_integrator_fast", fast_variant(integrator), tuple(f"fast_{state}.dat" for state in states))
@@ -231,6 +277,7 @@ def parameters(folder):
     pixel, buffer = fit(gate, current), fit(buffer_in, buffer_out)
     found = {
         "gate_share": gate_share(folder / "pixel_input.dat"),
+        "highpass_hz": highpass_corner(folder / "pixel_highpass.dat"),
         "gm_s": -float(pixel.deriv()(0.0)),
         "buffer_gain": float(buffer.deriv()(0.0)),
         "pixel_polynomial": list(pixel.coef),
@@ -261,6 +308,8 @@ def gains(found):
                         found["record_memory"], record["rate_hz"])
     figures["thd_db"] = harmonic_distortion_db(tone)
     figures["channel_spread_db"] = 20 * np.log10(1 + 3 * found["gm_spread"])
+    for name, frequency in RESPONSE_POINTS.items():
+        figures[f"record_response_{name}_db"] = float(frequency_response_db(frequency, found))
     return figures
 
 
@@ -285,6 +334,7 @@ def main():
 
     print("note: model figures from block simulations of the schematic with the extracted core at this corner")
     print(f"gate_share = {found['gate_share']:.4f}")
+    print(f"highpass_hz = {found['highpass_hz']:.4g}")
     print(f"gm_us = {found['gm_s'] * 1e6:.4g}")
     print(f"gm_spread = {found['gm_spread']:.4g}")
     print(f"channel_spread_db = {figures['channel_spread_db']:.4g}")
@@ -298,7 +348,8 @@ def main():
     print(f"pixels_power_uw = {CHANNELS * power['pixel_w'] * 1e6:.4g}")
     print(f"bias_power_uw = {(power['bias_pixel_rail_w'] + power['bias_base_rail_w']) * 1e6:.4g}")
     print(f"buffers_power_uw = {power['buffers_w'] * 1e6:.4g}")
-    for name in ("record_gain_db", "fast_gain_db", "fast_delta_db", "step_gain_db", "thd_db"):
+    for name in ("record_gain_db", "fast_gain_db", "fast_delta_db", "step_gain_db", "thd_db",
+                 *(f"record_response_{point}_db" for point in RESPONSE_POINTS)):
         print(f"{name} = {figures[name]:.4g}")
 
     noise_figures = {}
@@ -314,7 +365,7 @@ def main():
         print(f"crosstalk_{name} = {residues[name]:.4g}")
 
     print(f"transistor_gain_db = {measured:.4g}")
-    print(f"gain_error_db = {agreement_db(figures['step_gain_db'], measured):.4g}")
+    print(f"gain_error_db = {gain_error_db(figures, measured):.4g}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
     spectra = {}
     for mode, timing in MODES.items():

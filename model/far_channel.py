@@ -48,6 +48,13 @@ def coupling_db(amplitudes):
     return [20 * np.log10(max(value, 1e-30) / amplitudes[0]) for value in amplitudes[1:]]
 
 
+def worst_db(levels):
+    """The strongest coupling of the later slots."""
+    if len(levels) != CHANNELS - 1:
+        raise RuntimeError(f"{len(levels)} slot levels, not {CHANNELS - 1}")
+    return max(levels)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     frequency = float(sys.argv[1])
@@ -56,7 +63,7 @@ def main():
     levels = coupling_db(slot_amplitudes(time, integrator - vrst, frequency, start))
     for slot, level in enumerate(levels, start=2):
         print(f"slot{slot}_db = {level:.2f}")
-    print(f"worst_db = {max(levels):.2f}")
+    print(f"worst_db = {worst_db(levels):.2f}")
 
 
 if __name__ == "__main__":

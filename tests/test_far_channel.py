@@ -28,7 +28,17 @@ def test_each_slot_is_read_at_its_own_level():
 def test_the_worst_slot_is_found_first_or_last(levels):
     time, integrator = synthetic(levels, phase=1.9)
     found = far_channel.coupling_db(far_channel.slot_amplitudes(time, integrator, FREQUENCY, START))
-    assert max(found) == pytest.approx(-60, abs=0.1)
+    assert far_channel.worst_db(found) == pytest.approx(-60, abs=0.1)
+
+
+@pytest.mark.parametrize("levels", [[-61.5, -70, -75, -80, -85, -90, -95], [-95, -90, -85, -80, -75, -70, -61.5]])
+def test_worst_is_the_strongest_coupling_in_both_orders(levels):
+    assert far_channel.worst_db(levels) == -61.5
+
+
+def test_worst_needs_every_later_slot():
+    with pytest.raises(RuntimeError):
+        far_channel.worst_db([-60, -70])
 
 
 def test_a_short_record_fails():

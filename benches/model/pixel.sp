@@ -1,4 +1,4 @@
-* model pixel: gate-to-INT transfer of one selected pixel, and its input attenuation behind the electrode
+* model pixel: gate-to-INT transfer of one selected pixel, and its input attenuation and high-pass behind the electrode
 .param vdd=1.2 vddp=1.8
 
 * SUPPLIES
@@ -59,4 +59,6 @@ dc vgate -12m 12m 0.25m
 wrdata pixel_transfer.dat i(vint)
 ac lin 1 1k 1k
 wrdata pixel_input.dat v(xpix.g) v(s)
+ac dec 10 1m 1k
+wrdata pixel_highpass.dat v(xpix.g) v(s)
 .endc
