@@ -113,4 +113,4 @@ sine: rtl $(PYTHON) build/spice/.spiceinit
 # Each planted bug under tests/cases/mutants applied to its own copy of the tree in a temporary folder,
 # with the model's tests run against it. Survivors are listed, not failed. Run outside CI.
 mutants: $(PYTHON)
-	$(PYTHON) tests/cases/mutants/run.py
+	$(PYTHON) tests/mutants.py
