@@ -93,15 +93,17 @@ datasheet: $(PYTHON)
 
 # FREQUENCY RESPONSE
 # Record and fast mode from the model parameters that the model bench of the last sign-off run left at
-# tt, named by RUN, with the transistor point of `make sine` where build/sine holds one. Run outside CI.
+# tt, named by RUN, with the transistor point of `make sine` where build/sine holds one. MODEL_PARAMETERS
+# may name another run's file, for example a `signoff sim` run's. Run outside CI.
+MODEL_PARAMETERS ?= build/signoff/column/spec/model/tt/model_parameters.json
+
 frequency-response: $(PYTHON)
 	test -n "$(RUN)" || { echo "name the sign-off run: make frequency-response RUN=..."; exit 1; }
-	$(PYTHON) -m model.frequency_response build/signoff/column/spec/model/tt/model_parameters.json "$(RUN)" \
-	  doc/frequency_response.png build/sine/sine.txt
+	$(PYTHON) -m model.frequency_response $(MODEL_PARAMETERS) "$(RUN)" doc/frequency_response.png build/sine/sine.txt
 
 # SINE AT 7.5 KHZ
 # Channel 4 of the schematic column at tt with a full-scale 7.5 kHz sine, its gain read by a fit. Run
-# outside CI; about 12 simulated frames a minute of CPU.
+# outside CI; about 11 CPU minutes at tt.
 sine: rtl $(PYTHON) build/spice/.spiceinit
 	rm -rf build/sine && mkdir -p build/sine
 	$(PYTHON) sim/by_hand.py benches/sine.sp build/sine/sine.sp --corner tt

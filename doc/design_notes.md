@@ -413,3 +413,27 @@ only helps at the top of the window, where the NMOS runs out of overdrive at ss_
   shared rail and tissue node, while the bench reads -76.5 dB or less there after the change. The model's
   previous-channel figure (-68.4 to -69.2 dB) matches the bench's worst (-68.1 dB at ff_hot). Which part of
   the next-channel path cancels in the column is not traced.
+
+## Noise referral and frequency response
+
+- **The 1 Hz to 1 kHz figure scaled the VRST and buffer parts as white.** It took their 300 Hz to 7.5 kHz
+  parts times 999/7200, but VRST is mostly flicker (9.4 uV per root hertz at 1 Hz), so its part read
+  1.22 uVrms at tt where folding its spectrum over the band gives 2.73. Every part of the LFP figure is now
+  folded from its own spectrum over 1 Hz to 1 kHz, and only the kT/C parts are white. The tt figure moves
+  from 23.07 to 23.24 uVrms (`signoff sim signoff/column.toml noise --corner tt`).
+- **Fast-mode noise took Ci as half the record value.** About 0.25 pF on INT does not halve, so the noise
+  bench now reads the INT capacitance once more with HALF open and CIB parked (7.74 pF at tt against 7.67),
+  and the fast figures rise by about 1.6% in the gain.
+- **The buffer part was referred without the buffer gain and the hold's memory.** The follower's noise adds
+  after the hold, while the signal passes the buffer gain (0.97) and the hold memory, a first-order filter
+  at the sample rate (9% in record mode). Referred through both, the buffer part at tt rises from 2.54 to
+  2.67 uVrms. The noise bench reads the buffer gain from an AC point of its quiet buffer copy. With all three
+  changes the rows read 11.17 uVrms (record) and 10.15 uVrms (fast) at ss_hot, and the 1 Hz to 1 kHz figure
+  32.21 uVrms at ff_hot.
+- **The model had no frequency response.** It now gives the record and fast gain from 1 Hz to 10 kHz from the
+  settled gain, the input high-pass corner (read from a low-frequency sweep of the pixel deck, 0.236 Hz at
+  tt against 0.235 Hz from the hpf bench), the window's sinc and the hold memory. At tt it reads 19.34 dB at
+  1.25 kHz and 18.80 dB at 7.5 kHz. The sine deck (benches/sine.sp, schematic, one full-scale 7.5 kHz sine on
+  channel 4 started at zero phase, 16 frames fitted beside a quadratic drift) reads 18.74 dB at tt, in 677 s
+  of CPU. No quiet record was subtracted, because the drift terms of the fit take up the slow drift of a
+  43 mV output tone.
