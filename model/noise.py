@@ -156,17 +156,16 @@ def part_spectra(mode, grid, run, kelvin, **measured):
     sampled at the slot end and referred by the integrator gain. The buffer follows the hold, so its noise
     is referred through the buffer gain and the hold's memory response as well.
     """
-    mode_setting = setting(mode, run, **measured)
-    window, rate, ci, hold, gain = mode_setting[:5]
+    window, rate, ci, hold, gain, buffer_gain, memory = setting(mode, run, **measured)
     sampled = 1 / (rate / 2) / gain ** 2
-    buffer_gain = gain * mode_setting.buffer_gain
+    output_gain = gain * buffer_gain
     return {
         "pixel_wire_sink": folding.folded_psd(run.frequency, run.current_psd / run.gm ** 2, window, rate, grid),
         "reset_ktc": np.full(len(grid), folding.ktc(ci, kelvin) * sampled),
         "hold_ktc": np.full(len(grid), folding.ktc(hold * ci / (hold + ci), kelvin) * sampled),
         "vrst": folding.folded_psd(run.vrst_f, run.vrst_psd, 0.0, rate, grid) / gain ** 2,
-        "buffer": folding.folded_psd(run.buffer_f, run.buffer_psd, 0.0, rate, grid) / buffer_gain ** 2
-                  / hold_response(grid, mode_setting.memory, rate),
+        "buffer": folding.folded_psd(run.buffer_f, run.buffer_psd, 0.0, rate, grid) / output_gain ** 2
+                  / hold_response(grid, memory, rate),
     }
 
 
