@@ -55,6 +55,13 @@ def coupling_db(amplitudes, sources):
             for slot, value in enumerate(amplitudes) if slot not in sources}
 
 
+def worst_db(levels, count):
+    """The strongest coupling of the slots that no source drives."""
+    if len(levels) != count:
+        raise RuntimeError(f"{len(levels)} slot levels, not {count}")
+    return max(levels.values())
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     frequencies = [float(sys.argv[1]), float(sys.argv[2])]
@@ -65,12 +72,12 @@ def main():
     levels = coupling_db(amplitudes[:, 0], TONE_SLOTS[0])
     for slot, level in levels.items():
         print(f"slot{slot}_db = {level:.2f}")
-    print(f"worst_db = {max(levels.values()):.2f}")
+    print(f"worst_db = {worst_db(levels, CHANNELS - len(TONE_SLOTS[0])):.2f}")
 
     levels = coupling_db(amplitudes[:, 1], TONE_SLOTS[1])
     for slot, level in levels.items():
         print(f"tone_slot{slot}_db = {level:.2f}")
-    print(f"tone_worst_db = {max(levels.values()):.2f}")
+    print(f"tone_worst_db = {worst_db(levels, CHANNELS - len(TONE_SLOTS[1])):.2f}")
 
 
 if __name__ == "__main__":

@@ -43,10 +43,20 @@ def test_the_worst_slot_is_found_first_or_last(order):
     first = [0] + ([-60] + [-90] * 6 if order == 0 else [-90] * 6 + [-60])
     second = [-62, -92, 0, -92, 0, -92, 0, -92] if order == 0 else [-92, -92, 0, -92, 0, -92, 0, -62]
     low, high = levels(first, second, phase=1.9)
-    assert max(low.values()) == pytest.approx(-60, abs=0.1)
-    assert max(high.values()) == pytest.approx(-62, abs=0.1)
+    assert far_channel.worst_db(low, 7) == pytest.approx(-60, abs=0.1)
+    assert far_channel.worst_db(high, 5) == pytest.approx(-62, abs=0.1)
     assert (2 if order == 0 else 8) == max(low, key=low.get)
     assert (1 if order == 0 else 8) == max(high, key=high.get)
+
+
+@pytest.mark.parametrize("values", [[-61.5, -70, -75, -80, -85, -90, -95], [-95, -90, -85, -80, -75, -70, -61.5]])
+def test_worst_is_the_strongest_coupling_in_both_orders(values):
+    assert far_channel.worst_db(dict(enumerate(values, start=2)), 7) == -61.5
+
+
+def test_worst_needs_every_undriven_slot():
+    with pytest.raises(RuntimeError):
+        far_channel.worst_db({2: -60, 3: -70}, 7)
 
 
 def test_a_short_record_fails():
