@@ -9,7 +9,7 @@
 .param m1=b1 m2=b2 m3=b3 m4=b4 m5=b5 m6=b6 m7=b7 m8=b8
 
 .save v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out_int) v(frame) v(strobe) v(mode)
-+ v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7) v(s8) v(vdd) v(vddp) i(vdd) i(vddp)
++ v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7) v(s8) v(vdd) v(vddp) v(vdump) i(vdd) i(vddp) i(vdump)
 .tran 10n 116u 0 50n
 
 .control
@@ -72,6 +72,12 @@ let supply_w = -v(vddp) * i(vddp) - v(vdd) * i(vdd)
 meas tran power_w avg supply_w from=$&f3 to=$&f4
 let power_uw = power_w * 1e6
 print power_uw
+
+* The chip ties VDUMP to VDD, so the base reuses the dumped pixel current. This figure credits it.
+let tied_w = supply_w - v(vdump) * i(vdump)
+meas tran power_tied_w avg tied_w from=$&f3 to=$&f4
+let power_tied_uw = power_tied_w * 1e6
+print power_tied_uw
 shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 .end
