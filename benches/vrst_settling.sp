@@ -154,15 +154,24 @@ if $sim_status ne 0
   quit 1
 end
 
-* Control lines cannot read .param values, so the kick time and the fast sample phase are repeated.
+* Control lines cannot read .param values, so the kick time and the sample phases are repeated.
 let tkick = 2.5e-6
-let tend = tkick + 156.25e-9
+let h = 156.25e-9
+let tend = tkick + h
+let phases = vector(4)
+let phases[0] = 2
+let phases[1] = 2
+let phases[2] = 1
+let phases[3] = 1
+let n = 0
 set worst = 0
+set worst_error = 0
 foreach case up_rec down_rec up_fast down_fast
 
   * KICK AND BAND
   * The band is 1% of the kick, which is a quarter of the step between INT and the held value, around
-  * VRST at the end of the fast-mode sample phase, which is what the held sample sees.
+  * VRST 5 ns before the kick. The follower's lead network leaves a tail of about half a microsecond,
+  * so VRST at the end of the sample phase is no settled value to measure against.
   let t = time
   let v = v(vrst_$case)
   let k = 0
@@ -183,28 +192,42 @@ foreach case up_rec down_rec up_fast down_fast
     let stop = stop+1
   end
   let band = 0.01*abs(kick)
-  let final = v[stop]
 
-  * LAST EXCURSION
+  * LAST EXCURSION WITHIN THE FAST SAMPLE PHASE
   let j = k
   let last = k
   while j lt stop
-    if abs(v[j]-final) gt band
+    if abs(v[j]-before) gt band
       let last = j
     end
     let j = j+1
   end
+
+  * ERROR WHEN THE SWITCH OPENS
+  let tsample = tkick + phases[n]*h
+  let s = k
+  while t[s] lt tsample
+    let s = s+1
+  end
+  let error = (v[s]-before)*1e6
+
   let settle = (t[last]-tkick)*1e9
   let settle_ns_$case = settle
   let kick_mv_$case = kick*1e3
   let int_step_mv_$case = int_step*1e3
-  print int_step_mv_$case kick_mv_$case settle_ns_$case
+  let sample_error_uv_$case = error
+  print int_step_mv_$case kick_mv_$case settle_ns_$case sample_error_uv_$case
   if settle gt $worst
     set worst = $&settle
   end
+  if abs(error) gt abs($worst_error)
+    set worst_error = $&error
+  end
+  let n = n+1
 end
 let settle_ns = $worst
-print settle_ns
+let sample_error_uv = abs($worst_error)
+print settle_ns sample_error_uv
 shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 
