@@ -3,10 +3,12 @@
 
 * INTEGRATING CAPACITOR
 * two 3.75 pF units each for CIA on INT and CIB on CIBT, bottom plates on VRST
+* CIB's units are 0.18 um wider, so that CIB's side carries the wiring and junction-free capacitance
+* that INT has in fast mode and the INT to CIBT coupling.
 XC1 INT VRST cap_cmim w=49.95u l=49.95u
 XC2 INT VRST cap_cmim w=49.95u l=49.95u
-XC3 CIBT VRST cap_cmim w=49.95u l=49.95u
-XC4 CIBT VRST cap_cmim w=49.95u l=49.95u
+XC3 CIBT VRST cap_cmim w=50.13u l=50.13u
+XC4 CIBT VRST cap_cmim w=50.13u l=50.13u
 
 * RESET
 * 801 Ohm at worst from INT 0.32 to 0.80 V (ss_cold, INT near 0.60 V)

@@ -30,10 +30,12 @@ GATE_EXTENSION = 0.18
 
 # FLOOR PLAN
 CI_UNIT = 49.95  # 3.75 pF
+CIB_UNIT = 50.13  # trimmed by the extracted difference between the halves
 HOLD_UNIT = 31.57  # 1.5 pF
 HOLD_PITCH = 38.5
-CI_GAP = 8.0
+CI_GAP = 20.0
 CI_X = 128.0
+INT_RISER_X = CI_X - 8.0
 CI_Y = 66.0
 SWITCH_Y = 40.0
 SWITCH_P_FINGER = 1.0  # narrow PMOS: its gate and n-well leak into CH at ff_hot
@@ -283,7 +285,7 @@ def reset_row(cell):
     label(cell, 1, "VRST", vrst_bar[0] + 0.2, sum(TOP_BAR) / 2)
 
     # INT bar to the spine and up to the Ci stack
-    left = CI_X - 4.2
+    left = INT_RISER_X - 0.2
     metal(cell, 1, int_strips[0] - 0.2, INT_BAR[0], int_strips[-1] + 0.2, INT_BAR[1])
     metal(cell, 2, left, INT_BAR[0], int_strips[-1] + 0.2, INT_BAR[1])
     for strip in int_strips:
@@ -312,42 +314,50 @@ def reset_row(cell):
 # INTEGRATING CAPACITOR
 
 def ci_block(cell, cib_x):
+    # B units are centred where A units of the same pitch would be, so that a trim keeps the centroid.
     pitch = CI_UNIT + CI_GAP
+    size = {"A": CI_UNIT, "B": CIB_UNIT}
     units = {"A": [(0, 1), (1, 0)], "B": [(1, 1), (0, 0)]}  # A B over B A
-    for places in units.values():
+    inset = {}
+    edges = {}
+    for half, places in units.items():
         for column, row in places:
-            inset = mim(cell, CI_X + column * pitch, CI_Y + row * pitch, CI_UNIT)
+            x = CI_X + CI_UNIT / 2 + column * pitch - size[half] / 2
+            y = CI_Y + CI_UNIT / 2 + row * pitch - size[half] / 2
+            inset[half] = mim(cell, x, y, size[half])
+            edges[column, row] = (x, y, x + size[half], y + size[half])
 
     # VRST plate with a hole for the CIBT stack
-    outline = gdstk.rectangle((CI_X - 0.6, 59.9), (CI_X + 2 * CI_UNIT + CI_GAP + 0.6, CI_Y + 2 * CI_UNIT + CI_GAP + 0.6))
+    margin = 0.6 + max(0.0, (CIB_UNIT - CI_UNIT) / 2)
+    outline = gdstk.rectangle((CI_X - margin, 59.9), (CI_X + 2 * CI_UNIT + CI_GAP + margin, CI_Y + 2 * CI_UNIT + CI_GAP + margin))
     hole = gdstk.rectangle((cib_x - 1.5, sum(TOP_BAR) / 2 - 1.5), (cib_x + 1.5, sum(TOP_BAR) / 2 + 1.5))
     for polygon in gdstk.boolean(outline, hole, "not", layer=METAL[5], datatype=0):
         cell.add(polygon)
 
     # wire of each half in its own gap, tabs at the middle of one edge of each unit
+    middle = [CI_X + CI_UNIT / 2, CI_X + CI_UNIT / 2 + pitch]
     centre = CI_UNIT + CI_GAP / 2
     half_tab = 3.0
     int_low, int_high = CI_Y + centre - 1.0, CI_Y + centre + 1.0
-    metal(cell, 6, CI_X - 5.0, int_low, CI_X + pitch + CI_UNIT / 2 + half_tab, int_high)
-    metal(cell, 6, CI_X + CI_UNIT / 2 - half_tab, int_high - 0.5, CI_X + CI_UNIT / 2 + half_tab, CI_Y + pitch + inset + 1.0)
-    metal(cell, 6, CI_X + pitch + CI_UNIT / 2 - half_tab, CI_Y + CI_UNIT - inset - 1.0,
-          CI_X + pitch + CI_UNIT / 2 + half_tab, int_low + 0.5)
+    metal(cell, 6, INT_RISER_X - 1.0, int_low, middle[1] + half_tab, int_high)
+    metal(cell, 6, middle[0] - half_tab, int_high - 0.5, middle[0] + half_tab, edges[0, 1][1] + inset["A"] + 1.0)
+    metal(cell, 6, middle[1] - half_tab, edges[1, 0][3] - inset["A"] - 1.0, middle[1] + half_tab, int_low + 0.5)
 
     cib_low, cib_high = CI_X + centre - 1.0, CI_X + centre + 1.0
     cross_low, cross_high = int_low - 1.8, int_high + 1.8
-    metal(cell, 6, cib_low, cross_high, cib_high, CI_Y + pitch + CI_UNIT / 2 + half_tab)
-    metal(cell, 6, cib_high - 0.5, CI_Y + pitch + CI_UNIT / 2 - half_tab, CI_X + pitch + inset + 1.0,
-          CI_Y + pitch + CI_UNIT / 2 + half_tab)
+    row_middle = [CI_Y + CI_UNIT / 2, CI_Y + CI_UNIT / 2 + pitch]
+    metal(cell, 6, cib_low, cross_high, cib_high, row_middle[1] + half_tab)
+    metal(cell, 6, cib_high - 0.5, row_middle[1] - half_tab, edges[1, 1][0] + inset["B"] + 1.0, row_middle[1] + half_tab)
     metal(cell, 6, cib_low, sum(TOP_BAR) / 2 - 1.0, cib_high, cross_low)
-    metal(cell, 6, CI_X + CI_UNIT - inset - 1.0, CI_Y + CI_UNIT / 2 - half_tab, cib_low + 0.5, CI_Y + CI_UNIT / 2 + half_tab)
+    metal(cell, 6, edges[0, 0][2] - inset["B"] - 1.0, row_middle[0] - half_tab, cib_low + 0.5, row_middle[0] + half_tab)
     via(cell, 6, CI_X + centre, cross_high + 0.95)
     via(cell, 6, CI_X + centre, cross_low - 0.95)
     metal(cell, 7, cib_low, cross_low - 1.9, cib_high, cross_high + 1.9)
 
     # INT down the left side to its stack
-    metal(cell, 6, CI_X - 5.0, 56.5, CI_X - 3.0, int_high)
-    stack(cell, CI_X - 4.0, 57.5, 2, 5)
-    via(cell, 5, CI_X - 4.0, 57.5)
+    metal(cell, 6, INT_RISER_X - 1.0, 56.5, INT_RISER_X + 1.0, int_high)
+    stack(cell, INT_RISER_X, 57.5, 2, 5)
+    via(cell, 5, INT_RISER_X, 57.5)
 
     # CIBT stack on its bar
     stack(cell, cib_x, sum(TOP_BAR) / 2, 1, 5)
