@@ -8,7 +8,7 @@ ROOT := $(CURDIR)
 
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all rtl gmid layout sim test clean crossings records datasheet
+.PHONY: all rtl gmid layout plot sim test clean crossings records datasheet
 
 all: rtl layout
 
@@ -31,8 +31,12 @@ build/gds/integrator_core.gds: layout/integrator_core.py $(PYTHON)
 	mkdir -p build/gds
 	$(PYTHON) layout/integrator_core.py $@
 
-doc/integrator_core_layout.png: build/gds/integrator_core.gds layout/plot.py
-	$(PYTHON) layout/plot.py $< $@
+# LAYOUT PLOT
+# TopMetal1 of the built GDS coloured by net, labelled with the script revision it was built from
+plot: doc/integrator_core_layout.png
+
+doc/integrator_core_layout.png: build/gds/integrator_core.gds layout/plot.py layout/nets.py
+	$(PYTHON) -m layout.plot $< $@
 
 # GM/ID TABLES
 gmid: $(PYTHON)
