@@ -3,8 +3,8 @@
 
 * INTEGRATING CAPACITOR
 * two 3.75 pF units each for CIA on INT and CIB on CIBT, bottom plates on VRST
-* CIB's units are 0.18 um wider, so that CIB's side carries the wiring and junction-free capacitance
-* that INT has in fast mode and the INT to CIBT coupling.
+* CIB's units are 0.18 um wider, so that what CIB adds in record mode equals what INT carries in fast
+* mode, wiring and the INT to CIBT coupling included, in the extracted core.
 XC1 INT VRST cap_cmim w=49.95u l=49.95u
 XC2 INT VRST cap_cmim w=49.95u l=49.95u
 XC3 CIBT VRST cap_cmim w=50.13u l=50.13u

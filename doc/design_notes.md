@@ -200,6 +200,15 @@ noise plot, on the noise deck of the schematic with the extracted core, 2026-12-
 - **The VRST follower slewed after each kick.** A flipped voltage follower sources only its bias current, and
   the kick leaves about 0.2 pC to replace, which took over 25 ns at 8 uA. It runs at 12 uA with an 82 kOhm and
   6 pF lead network at its drain node, which also set how much it overshoots.
+- **VRST settling was measured against its own end point.** The bench took VRST at the end of the fast
+  sample phase as final, but the lead network leaves a tail of about half a microsecond. Measured against
+  VRST 5 ns before the kick, VRST does not come within 1% of the kick inside the fast sample phase when the
+  kick pulls it down (INT above the held value): it overshoots to about +220 uV 50 ns after the kick and is
+  still 115 to 131 uV above its earlier value when SMP opens, against a band of 104 to 130 uV. The row
+  reads 156.25 ns (the whole phase) at tt and at ss_hot, while the opposite sign settles in 32.5 ns (tt)
+  and 47.5 ns (ss_hot). The bench now prints the error at each mode's sample instant (sample_error_uv,
+  123 uV at tt and 131 uV at ss_hot). The follower's lead network is not changed here, so the row stays
+  missed.
 - **VRST stays over its 4.0 uVrms line at ss_hot** (4.51 uVrms record, listed as open with its attempts). The
   rest is mirror and replica flicker plus the follower's white floor over the bandwidth that 50 ns needs.
 - **The first VRST settling bench gave the wrong step.** A fixed charging current gave 137 to 168 mV steps over
@@ -245,6 +254,21 @@ noise plot, on the noise deck of the schematic with the extracted core, 2026-12-
 - **The extracted core makes the column's fast mode 0.18 dB lower than record mode at ss_hot** (0.13 dB on the
   schematic), from about 150 fF of capacitance on INT that does not halve beyond what CIB's side adds. Drawing
   CIB larger by that amount would close most of it; it is inside the 0.3 dB row and was left.
+- **The Ci halves were 0.91% apart in the extracted core.** Fast mode integrates on everything at INT, the
+  INT to CIBT coupling included, because PARK holds CIBT on VRST. Record mode adds everything at CIBT except
+  INT and loses that coupling. With equal units the first came to 7602 fF and the second to 7533 fF
+  (MIM at the kit's typical value plus the extracted wiring): INT's feed, its riser and its switches carry
+  more wiring than CIBT, and the 15.1 fF coupling counts on both sides. The feeds now run 20 um apart
+  (coupling 7.3 fF), INT's riser stands 8 um from the CIB unit beside it, and CIB's units are 50.13 um
+  instead of 49.95 um, centred where the 49.95 um units were. The halves are now 7611.6 and 7610.4 fF.
+  The core's fast match fell from 0.070 to 0.082 dB over the corners to 0.032 to 0.043 dB, and the INT
+  capacitance that does not halve rose from 213 to 246 fF to 222 to 255 fF with the longer INT feed
+  (`signoff run signoff/integrator_core.toml`). What remains is outside the core, mostly the X node.
+- **Nothing but LVS read the drawn core, and LVS merges each half by area.** tests/drawn_core.py reads the
+  extracted netlist that the core's sign-off leaves in build/signoff/integrator_core/netlists and the unit
+  placement from the GDS: each half's two units on one diagonal with one centroid, the unit sizes as
+  extracted, the halves within 0.2%, INT into every hold node under 0.5 fF, the hold-node spread under
+  0.1%, and the hold row with its VSS dummies at both ends.
 - **Crosstalk and the far-channel figure moved with the new bias generator and buffers,** to -65.0 dB at ff_hot
   (the first column's worst was -67.8 dB, at tt) and to a flat -65.3 to -65.7 dB over slots and corners (from -68.1 dB at tt before the
   merge). Both stay inside the -60 dB rows; the path was not traced in this pass.
