@@ -11,7 +11,7 @@ GDS = ROOT / "build/gds/integrator_core.gds"
 
 HALVES_MATCH = 0.002
 INT_INTO_HOLD_FF = 0.5  # 1.5 pF hold node, -70 dB of the INT swing
-HOLD_SPREAD = 0.001
+HOLD_SPREAD = 0.001  # of the mean, from the drawn wiring alone
 
 
 @pytest.fixture(scope="module")
