@@ -264,6 +264,10 @@ noise plot, on the noise deck of the schematic with the extracted core, 2026-12-
   The core's fast match fell from 0.070 to 0.082 dB over the corners to 0.032 to 0.043 dB, and the INT
   capacitance that does not halve rose from 213 to 246 fF to 222 to 255 fF with the longer INT feed
   (`signoff run signoff/integrator_core.toml`). What remains is outside the core, mostly the X node.
+  In the column with the extracted core, the gain bench's fast match reads 0.113 dB at tt and 0.137 dB at
+  ss_hot (0.176 dB at ss_hot in the clean-clone run at 5b35eac), and the record-mode gain at ss_hot reads
+  17.48 dB on the rising step against 17.53 dB there, because Ci is 54 fF larger
+  (`signoff sim signoff/column.toml gain --corner tt`, then `--corner ss_hot`).
 - **Nothing but LVS read the drawn core, and LVS merges each half by area.** tests/drawn_core.py reads the
   extracted netlist that the core's sign-off leaves in build/signoff/integrator_core/netlists and the unit
   placement from the GDS: each half's two units on one diagonal with one centroid, the unit sizes as
