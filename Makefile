@@ -61,6 +61,7 @@ test: rtl layout $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 	PATH=$(ROOT)/$(VENV)/bin:$$PATH signoff run signoff/column.toml
 	PATH=$(ROOT)/$(VENV)/bin:$$PATH signoff run signoff/integrator_core.toml
+	$(PYTHON) -m pytest -q tests/drawn_core.py
 
 clean:
 	rm -rf build
