@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 ROOT := $(CURDIR)
 
-RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
+RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv rtl/clock_gate_model.v
 
 .PHONY: all rtl gmid layout sim test clean crossings records datasheet
 

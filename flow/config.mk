@@ -7,6 +7,8 @@ export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(abspath $(here)../rtl/sequencer.sv)
 export SDC_FILE = $(here)constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
+# At 3.2 MHz every path has microseconds to spare, so logic is mapped for area and with it for power.
+export ABC_AREA = 1
 
 # CORNERS
 # The stock flow repairs one corner unless both are named.
@@ -25,6 +27,9 @@ export MAKE_TRACKS = $(here)make_tracks.tcl
 # buffer drove all sixteen leaf buffers of this small die.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 50
+# The clock tree is most of the sequencer's power, and its loads are a few gates and flops, so it is
+# built from the two smallest buffers.
+export CTS_BUF_LIST = sg13g2_buf_1 sg13g2_buf_2
 
 # ROUTING AND FILL
 export FASTROUTE_TCL = $(here)fastroute.tcl

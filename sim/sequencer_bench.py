@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-RTL = ["rtl/sequencer.sv", "rtl/sequencer_cosim.sv"]
+RTL = ["rtl/sequencer.sv", "rtl/sequencer_cosim.sv", "rtl/clock_gate_model.v"]
 
 # testbench top, its source and the figure that it prints
 BENCHES = [
