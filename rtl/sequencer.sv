@@ -23,35 +23,24 @@ module sequencer (
         logic [4:0] count;     // half periods since slot start
     } state_t;
 
-    // ONE HALF PERIOD
-    function automatic state_t step(state_t now, logic mode_now);
+    // SLOT BOUNDARY
+    function automatic logic [4:0] slot_length(state_t now);
         logic [2:0] sample_end, reset_end;
-        logic [4:0] slot_end;
-        state_t     next;
-
         sample_end = now.old_fast ? 3'd1 : 3'd2;
         reset_end  = sample_end + (now.change ? 3'd4 : sample_end);
-        slot_end   = {2'b00, reset_end} + (now.new_fast ? 5'd8 : 5'd16);
+        return {2'b00, reset_end} + (now.new_fast ? 5'd8 : 5'd16);
+    endfunction
 
-        next         = now;
-        next.started = 1'b1;
-        next.count   = now.count + 5'd1;
-
-        if (!now.started) begin
-            next.index    = 3'd0;
-            next.count    = 5'd0;
-            next.old_fast = 1'b0;
-            next.new_fast = 1'b0;
-            next.change   = 1'b0;
-        end else if (now.count == slot_end - 5'd1) begin
-            next.index    = now.index + 3'd1;
-            next.count    = 5'd0;
-            next.old_fast = now.new_fast;
-            next.change   = 1'b0;
-            if (now.index == 3'd7 && mode_now != now.new_fast) begin
-                next.new_fast = mode_now;
-                next.change   = 1'b1;
-            end
+    function automatic state_t next_slot(state_t now, logic mode_now);
+        state_t next;
+        next          = now;
+        next.index    = now.index + 3'd1;
+        next.count    = 5'd0;
+        next.old_fast = now.new_fast;
+        next.change   = 1'b0;
+        if (now.index == 3'd7 && mode_now != now.new_fast) begin
+            next.new_fast = mode_now;
+            next.change   = 1'b1;
         end
         return next;
     endfunction
@@ -106,11 +95,27 @@ module sequencer (
     // count's lowest bit only when a slot of odd length ends), so it sits behind a clock gate.
     logic [7:0] slot_state;                // every field but the upper count bits
     logic [3:0] count;                     // count bits 4 to 1
-    state_t     state, state_fall, state_rise;
+    logic [4:0] length;
+    state_t     state, state_fall, state_rise, first_state, following_slot;
 
-    assign state      = {slot_state[7:1], count, slot_state[0]};
-    assign state_fall = step(state, mode_now);
-    assign state_rise = step(state_fall, mode_now);
+    assign state = {slot_state[7:1], count, slot_state[0]};
+
+    // A slot lasts at least ten half periods, so at most one of the two half periods ends a slot.
+    always_comb begin
+        first_state         = '0;
+        first_state.started = 1'b1;
+        length              = slot_length(state);
+        following_slot      = next_slot(state, mode_now);
+
+        state_fall       = state;
+        state_fall.count = state.count + 5'd1;
+        if (!state.started)                    state_fall = first_state;
+        else if (state.count == length - 5'd1) state_fall = following_slot;
+
+        state_rise       = state_fall;
+        state_rise.count = state_fall.count + 5'd1;
+        if (state.started && state.count == length - 5'd2) state_rise = following_slot;
+    end
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) count <= '0;
