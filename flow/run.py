@@ -72,6 +72,13 @@ def tool(name):
     return path
 
 
+def platform_file(*parts):
+    path = Path(os.environ.get("FLOW_HOME", ""), "platforms", "ihp-sg13g2", *parts)
+    if not path.is_file():
+        raise FlowError(f"{path} is missing")
+    return path
+
+
 def run_logged(command, log, cwd, env=None):
     with open(log, "w") as stream:
         status = subprocess.run(command, cwd=cwd, env=env, stdout=stream, stderr=subprocess.STDOUT).returncode
@@ -81,18 +88,18 @@ def run_logged(command, log, cwd, env=None):
         raise FlowError(f"{command[0]} exited with {status}, see {log}")
 
 
-def main():
+def stock_flow(run_dir):
+    """Runs the stock flow on the sequencer in run_dir/orfs and returns its results, reports and logs folders
+    and its wall time."""
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         raise FlowError("FLOW_HOME does not hold the ORFS flow")
     flow_home = Path(flow_home).resolve()
-    run_dir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     work = run_dir / "orfs"
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
 
-    # STOCK FLOW
     # The flow stops at its final report and GDS; its own lvs target fails as installed.
     start = time.monotonic()
     make = [
@@ -110,23 +117,29 @@ def main():
     runtime = work / "runtime"
     runtime.mkdir(mode=0o700)
     run_logged(make, run_dir / "flow.log", work, dict(os.environ, XDG_RUNTIME_DIR=str(runtime)))
-    flow_seconds = time.monotonic() - start
+    seconds = time.monotonic() - start
 
-    results = work / "results" / "ihp-sg13g2" / "sequencer" / "base"
-    reports = work / "reports" / "ihp-sg13g2" / "sequencer" / "base"
-    logs = work / "logs" / "ihp-sg13g2" / "sequencer" / "base"
+    stage = Path("ihp-sg13g2") / "sequencer" / "base"
+    return work / "results" / stage, work / "reports" / stage, work / "logs" / stage, seconds
+
+
+def main():
+    run_dir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
+
+    # STOCK FLOW
+    results, reports, logs, flow_seconds = stock_flow(run_dir)
     violations = route_violations(reports / "5_route_drc.rpt", logs / "5_2_route.json")
 
     # SIGN-OFF TIMING
     slack = {}
     for corner, liberty in LIBERTY.items():
         env = dict(os.environ,
-                   LIBERTY_FILE=str(flow_home / "platforms" / "ihp-sg13g2" / "lib" / liberty),
+                   LIBERTY_FILE=str(platform_file("lib", liberty)),
                    RESULTS_DIR=str(results),
                    SDC_FILE=str(FLOW_DIR / "constraint.sdc"))
         log = run_dir / f"timing_{corner}.log"
         run_logged([tool("sta"), "-no_init", "-no_splash", "-threads", str(THREADS), "-exit",
-                    str(FLOW_DIR / "timing.tcl")], log, work, env)
+                    str(FLOW_DIR / "timing.tcl")], log, run_dir / "orfs", env)
         slack[corner] = worst_slack(log.read_text())
 
     children = os.times()

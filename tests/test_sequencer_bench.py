@@ -57,9 +57,9 @@ def test_a_swapped_edge_is_caught(tmp_path):
     folder = copy_sources(tmp_path)
     source = folder / "rtl/sequencer.sv"
     text = source.read_text()
-    edge = "always_ff @(negedge clk or negedge rst_n)"
+    edge = ".CLK  (clk_inverted),"
     assert text.count(edge) == 1
-    source.write_text(text.replace(edge, "always_ff @(posedge clk or negedge rst_n)"))
+    source.write_text(text.replace(edge, ".CLK  (clk),"))
     ran = run_bench(folder)
     assert ran.returncode == 0, ran.stderr
     assert sequencer_bench.read_count(ran.stdout, "failures") > 100
