@@ -19,7 +19,8 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 35
+# At 35% the detailed router spent 19 iterations on one Metal3 spacing violation of the gated sequencer.
+export CORE_UTILIZATION = 30
 export MAKE_TRACKS = $(here)make_tracks.tcl
 
 # CLOCK TREE

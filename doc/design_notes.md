@@ -297,8 +297,11 @@ The landed RTL gave failures = 0 and unknown_after_reset = 0 (`signoff sim signo
 | binary slot code | 6104 |
 | sample of the current pixel instead of the previous one | 841 |
 | falling-edge half of the output flops on the rising edge | 8363 |
+| MODE synchronizer clocked only from 16 h into pixel 8's slot (clock-gated sequencer) | 4085 |
 
-An output flop without its asynchronous reset gave unknown_after_reset = 16 in the reset test.
+An output flop without its asynchronous reset gave unknown_after_reset = 16 in the reset test. The table's
+counts were taken on the first sequencer, except the last row and the planted fault, which were run again on
+the clock-gated one (540 and 8363 failures again for the fault and the swapped edge).
 
 
 ## Sequencer flow
@@ -306,12 +309,12 @@ An output flop without its asynchronous reset gave unknown_after_reset = 16 in t
 `python3 -m flow.run` takes the sequencer through the kit's stock OpenROAD flow (ihp-sg13g2 platform, up to
 the final stage; the flow's own LVS step is left out because it fails as installed) and then times the routed
 netlist with its extracted parasitics in OpenSTA, once at the slow and once at the fast corner, each with its
-own Liberty alone and a 5% derate (-early 0.95, -late 1.05). The routed design has 60 flip-flops and 21 clock
-buffers on a 160 um square die at 42% utilisation.
+own Liberty alone and a 5% derate (-early 0.95, -late 1.05). The routed design has 48 flip-flops, six
+clock gates and 19 clock buffers (buf_2) on a 173 um square die at 32% utilisation.
 
 `signoff sim signoff/column.toml flow --corner tt` on 2026-12-22 gave 0 routing violations and a worst slack of
-0.257 ns at slow and 0.109 ns at fast, both hold slacks on the MODE synchronizer (worst setup 3.80 ns and
-4.49 ns, on the output budget). The flow took about 100 s of wall time and 130 s of CPU on two threads.
+0.257 ns at slow and 0.109 ns at fast with the first, ungated sequencer, both hold slacks on the MODE
+synchronizer. The gated sequencer (see Sequencer power) gives SLOW_FAST_PLACEHOLDER
 
 - **The clock root drove sixteen leaf buffers.** With CTS_BUF_DISTANCE at 100 um the die was too small for a
   second tree level, so the root buffer had a fanout of 16 against the Liberty limit of 8. At 50 um a second
@@ -323,7 +326,70 @@ buffers on a 160 um square die at 42% utilisation.
 - **OpenROAD's GUI writes a runtime folder under /tmp** when it saves the flow's images. The script points
   XDG_RUNTIME_DIR into the run folder.
 - The flow has no derate of its own, so HOLD_SLACK_MARGIN of 0.1 ns stands in for it during repair.
+- **The detailed router spent 19 iterations on one Metal3 spacing violation** of the gated sequencer at 35%
+  core utilisation (about 130 s of its 290 s of CPU), and ended clean only at the last. At 30% it is clean
+  after four iterations, the flow takes about 110 s of CPU, and the sequencer's power rises by 0.09 uW.
 
+
+## Sequencer power
+
+The power row counts the routed sequencer beside the transistors. Its first routed form, 28 dual-edge bits
+(each a rising-edge and a falling-edge flop clocked every period) and four synchronizer flops under a tree of
+twenty buf_8, read 18.7 uW in OpenSTA at the default input activity of 0.1 and 22.2 uW with the activity of
+its own gate-level run through two record frames, against about 5 uW in the power budget.
+
+The sequencer now keeps its state on rising edges only and advances it by two half periods on each, so the
+falling-edge outputs are decoded from the state one half period on and the rising-edge outputs from the next
+state. Only the four upper count bits are clocked every period. The rest of the state, the reset and MODE
+synchronizers and each half of the two 8-bit dual-edge output registers sit behind their own sg13g2_lgcp_1
+clock gates, six in all, which open only on an edge where their flops change. The platform lists that cell as
+don't-use, so it is instantiated by hand in the RTL and kept by synthesis; Icarus and d_cosim run a
+behavioural model of it (rtl/clock_gate_model.v). The sample selects stay registered.
+
+| group (report_power, typical Liberty, two record frames) | first routed form | now |
+|---|---|---|
+| flip-flops | 11.75 uW (60) | 2.28 uW (48) |
+| clock tree and clock gates | 8.19 uW | 1.69 uW |
+| logic | 2.21 uW | 1.62 uW |
+| total | 22.15 uW | 5.58 uW |
+
+- **The gated falling-edge clock had a fanout of 16.** CTS builds no tree behind the clock inverter, so the
+  falling-edge gate of one 16-bit output register drove its sixteen flops directly, against the Liberty limit
+  of 8. The outputs now have two 8-bit registers, the sample selects and the phase outputs.
+- **The clock tree was most of the power.** The stock buffer list gave buf_8 and buf_16; CTS_BUF_LIST now names
+  buf_1 and buf_2. CTS still builds three buffers for every clock net, whatever its sinks, and splits the
+  free-running clock into one net for the clock gates and one for the count flops, so seven buf_2 toggle every
+  period (0.91 uW, the largest part left). The count flops take 0.92 uW and the output halves 0.93 uW.
+- **Synthesis for speed made about 500 logic cells.** At 3.2 MHz there is no timing to win, so ABC maps for
+  area (ABC_AREA), and the two half-period steps share one slot-boundary decode, about 360 cells.
+
+## Column power bench
+
+The power row reads power.column_uw from one command bench, `python3 -m flow.power`, which makes all of its
+inputs in its own run folder, since benches share no results:
+
+1. the stock flow on the sequencer, through flow.run's own functions;
+2. a gate-level run of the routed netlist (6_final.v with the kit's sg13g2_stdcell.v and sg13g2_udp.v) in
+   Icarus through reset and two record frames with MODE low (tb/sequencer_power_tb.sv), which checks every
+   output at the middle of every half period against the record-mode table and dumps exactly two frames
+   (50 us) to a VCD;
+3. OpenSTA (`sta -no_init -exit flow/power.tcl`) with the typical Liberty, the routed netlist, its SDC and
+   SPEF, and that VCD under the scope sequencer_power_tb/dut, then report_power;
+4. the column's transistors at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST
+   (benches/power_frame.sp, quiet inputs, MODE low), with the power of VDDP and VDD over the second record
+   frame; the dump current is not credited.
+
+It prints column_uw, transistors_uw, first_frame_uw, sequencer_uw and its report_power groups (clock,
+register, logic), each after a comment line that names its source, and cpu_s. A report_power table that
+is missing, garbled, in other units or whose groups do not add up to its total, a pin left without VCD
+activity, a VCD whose clock period disagrees with the SDC, a gate-level mismatch and a failed tool all end the
+bench with a non-zero exit. The row names tt alone, and signoff runs a bench only at the corners of the
+rows that read it, so the flow runs once per sign-off run.
+
+The second frame is the figure. At tt the frames read 128.49, 128.98 and 128.98 uW (first, second, third;
+a 77.5 us run outside the bench), so one frame of settling is enough and the run stops at 52 us.
+
+`signoff sim signoff/column.toml power --corner tt` RESULT_PLACEHOLDER
 
 ## Column model
 
