@@ -314,7 +314,9 @@ clock gates and 19 clock buffers (buf_2) on a 173 um square die at 32% utilisati
 
 `signoff sim signoff/column.toml flow --corner tt` on 2026-12-22 gave 0 routing violations and a worst slack of
 0.257 ns at slow and 0.109 ns at fast with the first, ungated sequencer, both hold slacks on the MODE
-synchronizer. The gated sequencer (see Sequencer power) gives SLOW_FAST_PLACEHOLDER
+synchronizer. The gated sequencer (see Sequencer power) gave 0 routing violations and a worst slack of
+0.280 ns at slow and 0.119 ns at fast, again hold slacks on the MODE synchronizer (worst setup 3.20 ns and
+4.25 ns, on the output budget of smp_n), in 93 s of wall time and 113 s of CPU.
 
 - **The clock root drove sixteen leaf buffers.** With CTS_BUF_DISTANCE at 100 um the die was too small for a
   second tree level, so the root buffer had a fanout of 16 against the Liberty limit of 8. At 50 um a second
@@ -348,10 +350,10 @@ behavioural model of it (rtl/clock_gate_model.v). The sample selects stay regist
 
 | group (report_power, typical Liberty, two record frames) | first routed form | now |
 |---|---|---|
-| flip-flops | 11.75 uW (60) | 2.28 uW (48) |
-| clock tree and clock gates | 8.19 uW | 1.69 uW |
-| logic | 2.21 uW | 1.62 uW |
-| total | 22.15 uW | 5.58 uW |
+| flip-flops | 11.75 uW (60) | 2.27 uW (48) |
+| clock tree and clock gates | 8.19 uW | 1.76 uW |
+| logic | 2.21 uW | 1.64 uW |
+| total | 22.15 uW | 5.67 uW |
 
 - **The gated falling-edge clock had a fanout of 16.** CTS builds no tree behind the clock inverter, so the
   falling-edge gate of one 16-bit output register drove its sixteen flops directly, against the Liberty limit
@@ -360,8 +362,8 @@ behavioural model of it (rtl/clock_gate_model.v). The sample selects stay regist
   buf_1 and buf_2. CTS still builds three buffers for every clock net, whatever its sinks, and splits the
   free-running clock into one net for the clock gates and one for the count flops, so seven buf_2 toggle every
   period (0.91 uW, the largest part left). The count flops take 0.92 uW and the output halves 0.93 uW.
-- **Synthesis for speed made about 500 logic cells.** At 3.2 MHz there is no timing to win, so ABC maps for
-  area (ABC_AREA), and the two half-period steps share one slot-boundary decode, about 360 cells.
+- **Synthesis for speed made about 470 logic cells.** At 3.2 MHz there is no timing to win, so ABC maps for
+  area (ABC_AREA), and the two half-period steps share one slot-boundary decode, 340 cells after synthesis.
 
 ## Column power bench
 
@@ -389,7 +391,18 @@ rows that read it, so the flow runs once per sign-off run.
 The second frame is the figure. At tt the frames read 128.49, 128.98 and 128.98 uW (first, second, third;
 a 77.5 us run outside the bench), so one frame of settling is enough and the run stops at 52 us.
 
-`signoff sim signoff/column.toml power --corner tt` RESULT_PLACEHOLDER
+`signoff sim signoff/column.toml power --corner tt` on 2026-12-22 gave the figures below, in 194 s of CPU
+(about 110 s of it the flow) with 0 gate-level mismatches in 320 checks and all 1365 pins annotated from the VCD. The row
+(at most 130 uW) is missed by 4.7 uW, which the base must give up.
+
+| figure | uW | source |
+|---|---|---|
+| column_uw | 134.65 | the sum |
+| transistors_uw | 128.98 | ngspice, second record frame, VDDP and VDD |
+| sequencer_uw | 5.67 | OpenSTA report_power, typical Liberty, two record frames of activity |
+| sequencer_clock_uw | 1.76 | clock buffers, clock gates, clock inverters |
+| sequencer_register_uw | 2.27 | 48 flip-flops |
+| sequencer_logic_uw | 1.64 | combinational cells |
 
 ## Column model
 
