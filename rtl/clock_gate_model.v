@@ -1,4 +1,4 @@
-// Behavioural model of the kit's clock gate sg13g2_lgcp_1 for RTL simulation; synthesis takes the kit cell.
+// Behavioural model of the kit's clock gate sg13g2_lgcp_1, for RTL simulation only.
 `timescale 1ns / 1ps
 
 module sg13g2_lgcp_1 (
