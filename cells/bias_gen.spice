@@ -2,14 +2,15 @@
 
 * REFERENCE MIRROR
 xn0 IREF IREF VSS VSS sg13_hv_nmos w=14.4u l=16u ng=4 ; gm/ID 8 at L 16u: 0.139 uA/um (tt), 2 uA, long to keep its flicker out of every mirror
-xn1 VB IREF VSS VSS sg13_hv_nmos w=1.8u l=8u ng=1 ; 0.5 uA
+xn1 VB IREF VSS VSS sg13_hv_nmos w=3.6u l=8u ng=1 ; 1 uA
 xn2 VC2 IREF VSS VSS sg13_hv_nmos w=1.8u l=8u ng=1 ; 0.5 uA
 xn3 VBP IREF VSS VSS sg13_hv_nmos w=3.6u l=8u ng=1 ; 1 uA
 
 * PIXEL REPLICA, VB
-* M1 and M2 at the pixel's current density and 0.5 uA, M1 held at the pixel's VSD
-xp1 P1 VB VDDP VDDP sg13_hv_pmos w=3.84u l=1.1u ng=1
-xp2 VB VC2 P1 VDDP sg13_hv_pmos w=3.25u l=0.45u ng=1
+* M1 at 1 uA of the pixel's 4.4 uA and M2 at a quarter of the pixel width, M1 held at the pixel's VSD.
+* At half the current the narrow replica set the pixels 6% low.
+xp1 P1 VB VDDP VDDP sg13_hv_pmos w=7.68u l=1.1u ng=1
+xp2 VB VC2 P1 VDDP sg13_hv_pmos w=6.5u l=0.45u ng=1
 
 * CASCODE REPLICA, VC2
 xrc2 VDDP P2 VSS rppd w=0.5u l=120.4u b=7 ; 500 kOhm, 0.25 V at 0.5 uA
@@ -17,10 +18,11 @@ xp3 VC2 VC2 P2 VDDP sg13_hv_pmos w=3.25u l=0.45u ng=1
 
 * SINK REPLICA, VSNK
 * A whole pixel replica feeds the sink replica, so the sink follows the pixel current.
-xp4 P4 VB VDDP VDDP sg13_hv_pmos w=3.84u l=1.1u ng=1
-xp5 VSNK VC2 P4 VDDP sg13_hv_pmos w=3.25u l=0.45u ng=1
-xn4 VSNK VSNK YS YS sg13_lv_nmos w=2u l=1u ng=1 ; holds the replica drain near VRST
-xn5 YS VSNK VSS VSS sg13_hv_nmos w=1.636u l=8u ng=1 ; the sink at 8.8 times its 0.5 uA
+* It runs at 1 uA, because at 0.5 uA the narrow sink replica set the sink 0.5 uA over the pixel.
+xp4 P4 VB VDDP VDDP sg13_hv_pmos w=7.68u l=1.1u ng=1
+xp5 VSNK VC2 P4 VDDP sg13_hv_pmos w=6.5u l=0.45u ng=1
+xn4 VSNK VSNK YS YS sg13_lv_nmos w=4u l=1u ng=1 ; holds the replica drain near VRST
+xn5 YS VSNK VSS VSS sg13_hv_nmos w=3.273u l=8u ng=1 ; the sink at 4.4 times its 1 uA
 
 * PSEUDO-RESISTOR BIASES, VPR AND VSF
 * Each replica has a thousand pseudo-resistor fingers at 0.1 nA, so a finger in a pixel or in the

@@ -114,7 +114,7 @@ spine in the middle, and the eight hold capacitors with a dummy at each end belo
 
 Output offsets are untrimmed. Each channel's output keeps 9.0% of its previous sample in record mode and
 16.5% in fast mode (model block simulations of the extracted core, clean-clone CI run at 5b35eac), so a step
-settles to 0.1% three or more frames later. Record-mode power at tt is 129.0 uW against the specification's
+settles to 0.1% three record frames or four fast frames later. Record-mode power at tt is 129.0 uW against the specification's
 130 uW (schematic with the extracted core, clean-clone CI run at 5b35eac).
 
 ## Use

@@ -71,7 +71,7 @@ runs of the project's benches), not from the CI run unless it is named.
 ## Whole column
 
 - **The column bench at gear and reltol 1e-4 ran past its 40-minute limit** at tt (8 s of CPU per simulated us,
-  242 us). The transient decks now run trapezoidal steps at reltol 1e-3 with KLU (4.6 s per us), which gave
+  242 us). The transient decks now run trapezoidal steps at reltol 1e-3 (4.6 s per us with KLU, which was later dropped, see below), which gave
   the same channel gains as gear at that tolerance to 0.03%, and the timeline is 190 us: two record frames
   before the record step, three after it, two fast frames before the fast step and three after it.
 - **The sequencer never started in runs by hand.** ngspice neither expands $ROOT nor keeps the case of a path
@@ -486,7 +486,7 @@ crosstalk bench's -65.0 dB at ff_hot before the sampling switches were narrowed.
   the step, while X sat on VDMP, which shows about 23 kOhm to the gap current. With the baseline before the
   step the kept charge is about -2e-8 per volt (-98 to -110 dB), so the held sink gate of the first column
   is not a path in this design.
-- **A reset sweep of +-200 uA did not reach +-150 mV** at tt and ff, where the reset switch is 70 to 215 Ohm.
+- **A reset sweep of +-200 uA did not reach +-150 mV** at tt and ff, where the reset switch is 54 to 195 Ohm (tt) and 46 to 96 Ohm (ff_hot) for INT from 0.3 to 0.8 V, against 801 Ohm at worst at ss_cold.
   The sweep is +-3 mA.
 - The model's far-channel figure (rail and tissue, -68.5 dB at tt) is about 3 dB under the far-channel
   block bench (-65.3 dB). The difference is not traced.
