@@ -3,8 +3,8 @@
 * FOLLOWER
 * 0.25 uA/um at L 2u gives gm/ID near 20 (tt), and 16 um2 keeps the flicker low
 XM1 D IN SENSE SENSE sg13_lv_nmos w=8u l=2u ng=1
-* three halves of the VBP diode, 1.5 uA
-XM2 D VBP VDD VDD sg13_lv_pmos w=3u l=4u ng=1
+* one unit of the VBP diode, 1 uA
+XM2 D VBP VDD VDD sg13_lv_pmos w=2u l=4u ng=1
 
 * SHUNT
 * gm/ID 10 at L 2u: 0.66 uA/um and VGS 0.75 V (tt)
