@@ -416,12 +416,13 @@ activity, a VCD whose clock period disagrees with the SDC, a gate-level mismatch
 bench with a non-zero exit. The row names tt alone, and signoff runs a bench only at the corners of the
 rows that read it, so the flow runs once per sign-off run.
 
-The second frame is the figure. At tt the frames read 128.49, 128.98 and 128.98 uW (first, second, third;
+The second frame is the figure. Before the base was cut, at tt the frames read 128.49, 128.98 and 128.98 uW (first, second, third;
 a 77.5 us run outside the bench), so one frame of settling is enough and the run stops at 52 us.
 
 `signoff sim signoff/column.toml power --corner tt` on 2026-12-22 gave the figures below, in 194 s of CPU
 (about 110 s of it the flow) with 0 gate-level mismatches in 320 checks and all 1365 pins annotated from the VCD. The row
-(at most 130 uW) is missed by 4.7 uW, which the base must give up.
+(at most 130 uW) was missed by 4.7 uW on the base of that commit. After the base was cut (Base power and gain
+centring, below) the bench reads 124.45 uW at 65c28a7.
 
 | figure | uW | source |
 |---|---|---|
@@ -544,3 +545,92 @@ only helps at the top of the window, where the NMOS runs out of overdrive at ss_
   channel 4 started at zero phase, 16 frames fitted beside a quadratic drift) reads 18.74 dB at tt, in 677 s
   of CPU. No quiet record was subtracted, because the drift terms of the fit take up the slow drift of a
   43 mV output tone.
+
+## Base power and gain centring
+
+With the routed sequencer counted, the column read 134.65 uW at tt against 130 (power bench, above). The
+base gave up about 10 uW and the pixel took some of it back to centre the gain. Figures are from
+`signoff sim signoff/column.toml BENCH --corner C` on the schematic with the extracted core: the gain and
+power figures at 65c28a7, the others at the commits between 711439f and 65c28a7 on which they were run.
+
+- **The gain row read one step sign, and the falling sign sat 0.10 dB over 17 dB.** The gain bench now steps
+  channel 4 by +5 mV and channel 5 by -5 mV in the same run and prints the sign nearer a bound. On the
+  landed column it read 17.53 dB rising and 17.10 dB falling at ss_hot, and 21.09 dB rising at ff_cold: a
+  span of 3.99 dB over signs and corners against the 4.0 dB that a 0.5 dB margin at each end leaves.
+- **Why the span is 3.6 dB before the sign.** The pixel current is a mirror of the fixed IREF, so gm falls
+  with temperature (1.5 dB from 0 to 70 C in DC sweeps of the pixel deck), and Ci follows the MIM corner
+  (about 1.7 dB from cap_wcs to cap_bcs). A current set by a resistor to track temperature does not help on
+  this kit: rppd and rhigh are high in the same slow corner in which MIM is high, so the resistor corner
+  adds to the MIM spread as much as it takes from the temperature spread (sums by hand from the corner
+  libraries). The even-order term of M1 adds 0.37 to 0.41 dB between the signs and falls as the inversion
+  level rises.
+- **Fix.** M1 is narrower (33.8 then 34.4 um) at 4.35 uA instead of 4 uA, with its replicas scaled with it,
+  so it runs a little deeper in moderate inversion. The gain rises 0.4 dB and the span falls to 3.91 dB:
+  17.55 dB falling at ss_hot and 21.46 dB rising at ff_cold, 0.55 and 0.54 dB inside the window, and 19.84
+  and 19.45 dB at tt. The fast match is 0.18 dB at worst (ss_hot).
+- **The replicas at half current set the pixels 6% low.** A 3.84 um pixel replica and a 1.64 um sink replica
+  at 0.5 uA read 4.09 to 4.13 uA in the pixel (op of the bias generator with one pixel), and the sink 0.5 uA
+  over it (headroom bench, pixel_sink_na -487 to -522 nA). Narrow-width effects move these devices away from
+  the 8.6 um pixel fingers and the 3.6 um sink fingers. Both replicas are back at 1 uA; the VB and VSNK
+  copies, which set only the pseudo-resistor biases, stay at 0.25 uA.
+- **Where the power went.** Hold buffers 2 to 1 uA each (1.5 uA at first), the VBP diode 2 to 1 uA, the VC2 branch 1 to 0.5 uA,
+  the dump follower 2 to 1 uA, the VB and VSNK copies 1 to 0.25 uA and the VCG divider to 0.55 uA; the VRST
+  follower took 1 uA more (next section). The buffers keep 50.7 degrees at worst (bare VRST loop, ff_cold)
+  and the hold buffers 53.3. The power bench reads 124.45 uW at tt: 118.78 uW of transistors and 5.67 uW
+  of sequencer. With the dump current returned to VDD, as the chip ties VDUMP, the column bench read
+  87.0 uW of transistors at tt at 72fa675, before the hold buffers went from 1.5 to 1 uA.
+
+## VRST settling against its pre-kick value
+
+- **Measured against VRST before the kick, the follower took 156 ns.** The 82 kOhm and 6 pF lead network at D
+  left a tail of about half a microsecond, 115 to 131 uV off at the sample instant against a band of 104 to
+  130 uV (tt and ss_hot). The tail's size falls with the ratio of the lead resistor to the output resistance
+  at D, so the resistor is now 240 kOhm on 2 pF. That put the pole of D near the crossing, so the input
+  device went from 48u/2u to 24u/1u (its replica xn6 with it). Decoupling of 4 pF settled in 44.5 ns at
+  ss_hot but left 40 degrees in the bare VRST loop at ff_cold; 6 pF at 12 uA left 48.5 ns at ss_hot.
+  At 13 uA with 6 pF the bench reads 44.5 ns at ss_hot and 31 ns at ff_cold, 50 uV at the sample instant,
+  and the bare loop keeps 50.7 degrees at ff_cold.
+- The shorter input device raised the VRST part of the noise at ss_hot from 4.38 to 4.67 uVrms (4.0 budget
+  line, listed); 36u/1.5u read 4.57 but left 44.9 degrees in the bare loop.
+
+## Far channels with held values
+
+- The far-channel bench now reads each hold node against VSS after its own sample, with the eight sampling
+  switches running as the sequencer drives them, and carries a full-scale 7.5 kHz tone in pixel 3 (slots 3,
+  5 and 7) beside the 500 Hz tone in slot 1. Both hold whole periods in the 2 ms record and are fitted
+  together. At tt the 500 Hz residual is -62.4 dB at worst and the 7.5 kHz residual -66.2 dB; at ss_hot
+  -62.5 and -65.9 dB.
+- The worst 500 Hz figure is slot 7, a slot of pixel 3. The same run without the 7.5 kHz tone reads slot 7
+  at -68.3 dB and slot 3 at -67.6 dB instead of -74.7, so the large tone in pixel 3 changes how pixel 1's
+  tone reaches its slots. The mechanism is not traced.
+
+## Crosstalk solver floor and start-up drift
+
+Run by hand on copies of the crosstalk bench's ff_hot deck (schematic with the extracted core):
+
+| run | channel 3 change | channel 4 change | channel 5 change |
+|---|---|---|---|
+| step, reltol 1e-3 (the bench) | +0.1 uV | 99.89 mV | -21.8 uV |
+| step, reltol 1e-4 | +0.1 uV | 99.88 mV | -20.9 uV |
+| no input, reltol 1e-3 | +31.7 uV | +36.5 uV | +33.6 uV |
+| no input, reltol 1e-4 | +32.2 uV | +29.8 uV | +27.9 uV |
+
+- The solver floor is a few microvolts: the tolerance moves the step run's channels by under 1 uV (about
+  -100 dB) and the quiet run's by up to 6 uV (-84 dB).
+- With no input every channel drifts about 30 uV over the three frames between the reads, the same at both
+  tolerances, so it is the column still settling after its release at 0.5 us and not the solver. The step run
+  cancels part of it, so the bench's -73.2 dB understates the coupling. Against the quiet run the
+  previous channel reads -69.9 dB and the next -65.1 dB (-66.2 dB at reltol 1e-4) at ff_hot, inside -60 dB.
+  A quiet run in CI would double the bench's 24 core-minutes, so the bench is unchanged and this stays a
+  note.
+
+## Pixel recovery after reset
+
+- RST_N pulls VPR to VSS, and after release the line recharges through the replica's 0.1 nA. The approach is
+  logarithmic: about 110 mV low 100 us after release and 25 mV after 1 ms at tt. The recovery bench reads the
+  corner at seven line deficits and the deficit after a 200 us reset. The corner stays above 2 Hz for
+  116 us at tt, 126 us at ss_cold and 133 us at ff_hot, and starts near 3 Hz per 20 mV of deficit above
+  100 mV.
+- A larger replica does not shorten it, because its own gate capacitance grows with its fingers, and a
+  buffer from the replica to the line needs a timer to hand over without a step. The time is stated in the
+  datasheet instead.
