@@ -11,15 +11,16 @@ TRANSISTORS = "schematic, extracted core"
 
 # label, row of values.csv, unit, source
 ROWS = [
-    ("Record-mode gain, 5 mV step", "gain_record", "dB", TRANSISTORS),
-    ("Fast-mode gain minus record-mode gain, magnitude", "gain_fast_match", "dB", TRANSISTORS),
+    ("Record-mode gain, 5 mV step, the sign nearer a bound of 17 to 22 dB", "gain_record", "dB", TRANSISTORS),
+    ("Fast-mode gain minus record-mode gain, magnitude, the worse sign", "gain_fast_match", "dB", TRANSISTORS),
     ("Input noise, record mode, 300 Hz to 7.5 kHz", "noise_record", "uVrms", f"{TRANSISTORS}, .noise folded by the model"),
     ("Input noise, fast mode, 300 Hz to 7.5 kHz", "noise_fast", "uVrms", f"{TRANSISTORS}, .noise folded by the model"),
     ("Input noise, record mode, 1 Hz to 1 kHz", "noise_lfp", "uVrms", f"{TRANSISTORS}, .noise folded by the model"),
     ("Crosstalk into the next or previous channel", "crosstalk", "dB", TRANSISTORS),
-    ("Far-channel residual of a 500 Hz tone", "far_channel", "dB", "schematic block bench"),
+    ("Far-channel residual of a 500 Hz tone, held values", "far_channel", "dB", "schematic block bench"),
+    ("Far-channel residual of a 7.5 kHz tone, held values", "far_channel_tone", "dB", "schematic block bench"),
     ("Pixel high-pass corner", "hp_corner", "Hz", TRANSISTORS),
-    ("Record-mode power", "power", "uW", TRANSISTORS),
+    ("Record-mode power with the routed sequencer, dump current not credited", "power", "uW", f"{TRANSISTORS} and OpenSTA"),
     ("Worst follower phase margin", "buffer_stability", "deg", TRANSISTORS),
     ("OUT_INT error at the falling edge of STROBE", "out_int_at_strobe", "mV", TRANSISTORS),
     ("OUT_INT error at the falling edge of STROBE, mismatch", "out_int_at_strobe_mismatch", "mV", TRANSISTORS),

@@ -124,7 +124,8 @@ Set-up and the column at typical (writes `doc/column_waveforms.png`):
     make sim
 
 The tests (pytest, then the whole sign-off, `signoff run` on signoff/column.toml and on
-signoff/integrator_core.toml), whose last lines must read SIGNOFF PASS:
+signoff/integrator_core.toml, then the test of the drawn core on the extraction that the sign-off left),
+whose sign-off lines must read SIGNOFF PASS:
 
     make test
 
@@ -134,6 +135,13 @@ build/records with their table and plot in the datasheet) and the datasheet's ch
 
     make records
     make datasheet RUN="signoff run at <commit>"
+    make frequency-response RUN="signoff run at <commit>"
+    make plot
+
+`make plot` draws the core's layout plot from the built GDS. `make sine` runs one full-scale 7.5 kHz sine
+through the whole column at tt (about 11 CPU-minutes) for the transistor point of the frequency response.
+`make mutants` applies each of the model's 29 planted single-line mutants to a copy of the tree and reports
+which ones the model's tests miss.
 
 ## Tools
 
@@ -141,25 +149,25 @@ build/records with their table and plot in the datasheet) and the datasheet's ch
 |---|---|
 | `signoff` | the project's sign-off; only its last line SIGNOFF PASS is signed off (SIGNOFF OPEN means every miss is on signoff/pending) |
 | ngspice 45 with XSPICE d_cosim | every bench |
-| Icarus Verilog 13 | the sequencer in d_cosim, its testbench and its reset test |
+| Icarus Verilog 13 | the sequencer in d_cosim, its testbench, its reset test and the gate-level run of its routed netlist |
 | IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2) | device models, cap_cmim, rppd, rhigh, cparasitic, Rparasitic |
 | Python 3 with numpy, scipy, matplotlib, pytest, gdstk | noise folding, measurements, plots, the core's layout, tests |
 | KLayout, Magic and Netgen (through `signoff`) | DRC, extraction and LVS of the drawn core |
-| OpenROAD flow scripts under `$FLOW_HOME` (ihp-sg13g2 platform), Yosys, OpenROAD, OpenSTA, KLayout | the sequencer from RTL to a routed layout, timed at the slow and fast corners |
+| OpenROAD flow scripts under `$FLOW_HOME` (ihp-sg13g2 platform), Yosys, OpenROAD, OpenSTA, KLayout | the sequencer from RTL to a routed layout, timed at the slow and fast corners, and its power at the typical corner |
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | cells/ | one block a file: pixel, wire_cascode, integrator_core, hold_buffer, out_int_buffer, bias_gen, select_driver, phase_driver; column.spice is the top that the benches include |
-| layout/ | the gdstk script of the drawn integrator core (`make layout`, GDS under build/gds) and its plot |
-| rtl/ | the sequencer and its one-vector wrapper for d_cosim |
-| tb/ | the sequencer's self-checking testbench and its reset test (`python3 -m sim.sequencer_bench`) |
-| benches/ | ngspice decks: column, gain, crosstalk, hpf, buffer, noise, headroom, far_channel, power_up, out_int, vrst_settling, core_fast_match; benches/model holds the block decks of the column model and its record-mode run |
-| model/ | the column model (`python3 -m model.column`: gain chain, gm spread, Ci ratio, kT/C and noise folding, residual crosstalk, THD), its long records (`make records`), the far-channel tone fit, plots |
-| flow/ | the sequencer's run through the stock OpenROAD flow and its timing at the slow and fast corners (`python3 -m flow.run`) |
+| layout/ | the gdstk script of the drawn integrator core (`make layout`, GDS under build/gds), its plot with TopMetal1 by net (`make plot`), and the readers of its extracted netlist and GDS nets |
+| rtl/ | the sequencer, its one-vector wrapper for d_cosim, and the behavioural model of the kit's clock gate for Icarus |
+| tb/ | the sequencer's self-checking testbench and its reset test (`python3 -m sim.sequencer_bench`), and the gate-level testbench of the routed sequencer that the power bench runs |
+| benches/ | ngspice decks: column, gain (both step signs), crosstalk, hpf, recovery (the pixel corner after a reset), buffer, noise, headroom, far_channel, power_up, out_int, vrst_settling, core_fast_match, the power bench's record frame and the 7.5 kHz sine; benches/model holds the block decks of the column model and its record-mode run |
+| model/ | the column model (`python3 -m model.column`: gain chain, gm spread, Ci ratio, kT/C and noise folding, residual crosstalk, THD, frequency response), its long records (`make records`), the far-channel and sine fits, plots |
+| flow/ | the sequencer's run through the stock OpenROAD flow and its timing at the slow and fast corners (`python3 -m flow.run`), and the power bench (`python3 -m flow.power`: the flow, a gate-level run of the routed netlist, report_power and a record frame of the transistors) |
 | sizing/ | the gm/ID sweep (`make gmid`, written under build/gmid) |
 | sim/ | writes a bench deck that plain ngspice runs at one corner (`make sim`), the crossing corners (`make crossings`), the sequencer bench, the CPU time report and the results table above |
 | signoff/ | the sign-off configurations of the column and of the drawn core, the locked limits and the list of open items |
-| tests/ | pytest tests of the project's Python, and the planted faults under tests/faults |
+| tests/ | pytest tests of the project's Python, the test of the drawn core (tests/drawn_core.py, after the sign-off), the planted faults under tests/faults and the model's mutants under tests/cases/mutants |
 | doc/ | datasheet, design review table, design notes |
