@@ -8,7 +8,7 @@ ROOT := $(CURDIR)
 
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv rtl/clock_gate_model.v
 
-.PHONY: all rtl gmid layout plot sim test clean crossings records datasheet mutants sine frequency-response
+.PHONY: all rtl gmid layout plot sim test clean crossings records datasheet mutants sine frequency-response recovery
 
 all: rtl layout
 
@@ -121,3 +121,14 @@ sine: rtl $(PYTHON) build/spice/.spiceinit
 # with the model's tests run against it. Survivors are listed, not failed. Run outside CI.
 mutants: $(PYTHON)
 	$(PYTHON) tests/mutants.py
+
+# PIXEL RECOVERY AFTER RESET
+# The recovery bench at every corner, written to build/recovery/record.txt; run outside CI.
+recovery: rtl layout $(PYTHON)
+	mkdir -p build/recovery
+	: > build/recovery/record.txt
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	  PATH=$(ROOT)/$(VENV)/bin:$$PATH signoff sim signoff/column.toml recovery --corner $$corner --out build/recovery/$$corner \
+	    >> build/recovery/record.txt 2>&1 || echo "recovery $$corner: run failed" >> build/recovery/record.txt; \
+	done
+	grep -v '^Not a sign-off' build/recovery/record.txt

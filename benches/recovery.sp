@@ -81,7 +81,7 @@ xbias iref rst_n vb vpr_bias vc2 vcg vsnk vsf vrst vrst vdmp vbp vddp vdd 0 bias
 
 .control
 * CORNER AGAINST DEFICIT
-* The pseudo-resistors conduct exponentially in VB - VPR, so the corner is read at seven deficits of the
+* The pseudo-resistors conduct exponentially in VB - VPR, so the corner is read at ten deficits of the
 * line, 20 mV apart, and interpolated in its logarithm.
 op
 let gate_error = abs(v(xpix1.g) - v(vb))
@@ -91,7 +91,7 @@ if gate_error > 1m
 end
 set vpr_settled = "$&v(vpr)"
 set vsf_settled = "$&v(vsf)"
-foreach k 0 1 2 3 4 5 6
+foreach k 0 1 2 3 4 5 6 7 8 9
   let deficit = $k * 20m
   alter vdeficit dc = $&deficit
   ac dec 20 10m 10k
@@ -109,7 +109,7 @@ if $sim_status ne 0
   echo "Error: the transient did not finish"
   quit 1
 end
-let corners = vector(7)
+let corners = vector(10)
 let corners[0] = $corner0
 let corners[1] = $corner1
 let corners[2] = $corner2
@@ -117,13 +117,16 @@ let corners[3] = $corner3
 let corners[4] = $corner4
 let corners[5] = $corner5
 let corners[6] = $corner6
+let corners[7] = $corner7
+let corners[8] = $corner8
+let corners[9] = $corner9
 let corner_settled_hz = corners[0]
 print corners
 
 * DEFICIT AT 2 HZ
 let deficit_2hz = -1
 let k = 0
-while k < 6
+while k < 9
   let low = corners[k]
   let high = corners[k + 1]
   if (low lt 2) & (high ge 2)
@@ -132,7 +135,7 @@ while k < 6
   let k = k + 1
 end
 if deficit_2hz lt 0
-  echo "Error: the corner does not cross 2 Hz between 0 and 120 mV of deficit"
+  echo "Error: the corner does not cross 2 Hz between 0 and 180 mV of deficit"
   quit 1
 end
 let deficit_2hz_mv = deficit_2hz * 1e3

@@ -9,7 +9,7 @@ xn3 VBP IREF VSS VSS sg13_hv_nmos w=3.6u l=8u ng=1 ; 1 uA
 * PIXEL REPLICA, VB
 * M1 at 1 uA of the pixel's 4.4 uA and M2 at a quarter of the pixel width, M1 held at the pixel's VSD.
 * At half the current the narrow replica set the pixels 6% low.
-xp1 P1 VB VDDP VDDP sg13_hv_pmos w=7.82u l=1.1u ng=1
+xp1 P1 VB VDDP VDDP sg13_hv_pmos w=7.955u l=1.1u ng=1
 xp2 VB VC2 P1 VDDP sg13_hv_pmos w=6.5u l=0.45u ng=1
 
 * CASCODE REPLICA, VC2
@@ -19,7 +19,7 @@ xp3 VC2 VC2 P2 VDDP sg13_hv_pmos w=3.25u l=0.45u ng=1
 * SINK REPLICA, VSNK
 * A whole pixel replica feeds the sink replica, so the sink follows the pixel current.
 * It runs at 1 uA, because at 0.5 uA the narrow sink replica set the sink 0.5 uA over the pixel.
-xp4 P4 VB VDDP VDDP sg13_hv_pmos w=7.82u l=1.1u ng=1
+xp4 P4 VB VDDP VDDP sg13_hv_pmos w=7.955u l=1.1u ng=1
 xp5 VSNK VC2 P4 VDDP sg13_hv_pmos w=6.5u l=0.45u ng=1
 xn4 VSNK VSNK YS YS sg13_lv_nmos w=4u l=1u ng=1 ; holds the replica drain near VRST
 xn5 YS VSNK VSS VSS sg13_hv_nmos w=3.273u l=8u ng=1 ; the sink at 4.4 times its 1 uA
@@ -39,12 +39,12 @@ xp14 VSF VSF SFL SFL sg13_hv_pmos w=150u l=4u ng=1000
 * VB COPY
 * Half the replica at half its current keeps its VSG. Its 0.1 nA load is nothing to it.
 xn13 VBR IREF VSS VSS sg13_hv_nmos w=0.9u l=8u ng=1 ; 0.25 uA
-xp15 P15 VBR VDDP VDDP sg13_hv_pmos w=1.955u l=1.1u ng=1
+xp15 P15 VBR VDDP VDDP sg13_hv_pmos w=1.989u l=1.1u ng=1
 xp16 VBR VC2 P15 VDDP sg13_hv_pmos w=1.625u l=0.45u ng=1
 
 * VSNK COPY
 * Half the sink replica, as the VB copy
-xp17 P17 VB VDDP VDDP sg13_hv_pmos w=1.955u l=1.1u ng=1
+xp17 P17 VB VDDP VDDP sg13_hv_pmos w=1.989u l=1.1u ng=1
 xp18 VSNKR VC2 P17 VDDP sg13_hv_pmos w=1.625u l=0.45u ng=1
 xn14 VSNKR VSNKR YR YR sg13_lv_nmos w=1u l=1u ng=1
 xn15 YR VSNKR VSS VSS sg13_hv_nmos w=0.818u l=8u ng=1

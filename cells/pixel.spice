@@ -11,7 +11,7 @@ xc1 IN G cap_cmim w=44.7u l=44.7u ; 3 pF against about 0.1 pF of gate
 xr1 G VPR VB VB sg13_hv_pmos w=0.15u l=4u ng=1
 
 * TRANSCONDUCTOR
-xm1 D1 G VDDP VDDP sg13_hv_pmos w=34.4u l=1.1u ng=4 ; gm/ID 14.5 at L 1.1u: 0.13 uA/um (tt), 63 uS at 4.35 uA, 38 um2
+xm1 D1 G VDDP VDDP sg13_hv_pmos w=35u l=1.1u ng=4 ; gm/ID 14.5 at L 1.1u: 0.12 uA/um (tt), 63 uS at 4.35 uA, 38 um2
 xm2 D2 VC2 D1 VDDP sg13_hv_pmos w=26u l=0.45u ng=4 ; gm/ID 18 at L 0.45u: 0.154 uA/um (tt), VSD of 0.15 V suffices
 
 * SELECT
