@@ -550,8 +550,9 @@ only helps at the top of the window, where the NMOS runs out of overdrive at ss_
 
 With the routed sequencer counted, the column read 134.65 uW at tt against 130 (power bench, above). The
 base gave up about 10 uW and the pixel took some of it back to centre the gain. Figures are from
-`signoff sim signoff/column.toml BENCH --corner C` on the schematic with the extracted core: the gain and
-power figures at 65c28a7, the others at the commits between 711439f and 65c28a7 on which they were run.
+`signoff sim signoff/column.toml BENCH --corner C` on the schematic with the extracted core, at the commits
+between 711439f and 6031aa7 on which they were run; the runs before 6031aa7 used a core GDS built before the
+Ci trim (see below).
 
 - **The gain row read one step sign, and the falling sign sat 0.10 dB over 17 dB.** The gain bench now steps
   channel 4 by +5 mV and channel 5 by -5 mV in the same run and prints the sign nearer a bound. On the
@@ -564,10 +565,13 @@ power figures at 65c28a7, the others at the commits between 711439f and 65c28a7 
   adds to the MIM spread as much as it takes from the temperature spread (sums by hand from the corner
   libraries). The even-order term of M1 adds 0.37 to 0.41 dB between the signs and falls as the inversion
   level rises.
-- **Fix.** M1 is narrower (33.8 then 34.4 um) at 4.35 uA instead of 4 uA, with its replicas scaled with it,
-  so it runs a little deeper in moderate inversion. The gain rises 0.4 dB and the span falls to 3.91 dB:
-  17.55 dB falling at ss_hot and 21.46 dB rising at ff_cold, 0.55 and 0.54 dB inside the window, and 19.84
-  and 19.45 dB at tt. The fast match is 0.18 dB at worst (ss_hot).
+- **Fix.** M1 is narrower (35 um against 36.5) at 4.35 uA instead of 4 uA, with its replicas scaled with it,
+  so it runs a little deeper in moderate inversion. The gain rises about 0.4 dB and the span falls to
+  3.91 dB: 17.54 dB falling at ss_hot and 21.45 dB rising at ff_cold, 0.54 and 0.55 dB inside the window
+  (gain bench at 6031aa7), and the fast match is 0.14 dB at worst.
+- **A stale core hid 0.05 dB.** The runs at 65c28a7 read 17.55 dB at ss_hot with M1 at 34.4 um, but the
+  work tree's core GDS still predated the Ci trim; the clean-clone CI run at 96e6357, which builds the core
+  afresh, read 17.50 dB. M1 went from 34.4 to 35 um, and the core is rebuilt before every bench run by hand.
 - **The replicas at half current set the pixels 6% low.** A 3.84 um pixel replica and a 1.64 um sink replica
   at 0.5 uA read 4.09 to 4.13 uA in the pixel (op of the bias generator with one pixel), and the sink 0.5 uA
   over it (headroom bench, pixel_sink_na -487 to -522 nA). Narrow-width effects move these devices away from
@@ -634,3 +638,14 @@ Run by hand on copies of the crosstalk bench's ff_hot deck (schematic with the e
 - A larger replica does not shorten it, because its own gate capacitance grows with its fingers, and a
   buffer from the replica to the line needs a timer to hand over without a step. The time is stated in the
   datasheet instead.
+
+## Far channels: the 500 Hz tone in pixel 3's slots
+
+- The far_channel row is met by 0.1 dB at ss_cold: slot 7 reads pixel 1's 500 Hz tone at -60.1 dB in the
+  clean-clone CI run at 96e6357 and at 6031aa7. A copy of the ss_cold deck that also wrote INT, VRST, the sink
+  gate and X (run by hand at 6031aa7) puts it in the integration, not in the sampling: INT at the end of the
+  window carries the tone at -74.7, -66.4 and -59.0 dB in pixel 3's slots 3, 5 and 7 and at -66.6 to
+  -68.4 dB in pixel 2's slots, while VRST at the window end and at the sample instant carries it at -97 dB or
+  less outside slot 1, and the sink gate at -105 dB or less. Without the 7.5 kHz tone slot 7 reads -68.3 dB
+  at tt. The growth over pixel 3's slots while it carries a full-scale tone is not traced.
+
