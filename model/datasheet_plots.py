@@ -43,15 +43,19 @@ def model_figure(spec, corner, name):
 
 def gain_plot(spec, picture):
     spec = Path(spec)
-    record = corner_values(spec / "values.csv", "gain_record")
+    row = corner_values(spec / "values.csv", "gain_record")
+    rise = [printed(spec / "gain" / corner / "run.log", "record_rise_db") for corner in CORNERS]
+    fall = [printed(spec / "gain" / corner / "run.log", "record_fall_db") for corner in CORNERS]
     fast = [printed(spec / "gain" / corner / "run.log", "fast_db") for corner in CORNERS]
     model_record = [model_figure(spec, corner, "record_gain_db") for corner in CORNERS]
     model_fast = [model_figure(spec, corner, "fast_gain_db") for corner in CORNERS]
 
     figure, axis = plt.subplots(figsize=(6.4, 3.4))
     places = range(len(CORNERS))
-    axis.plot(places, record, "o-", label="record, transistors")
-    axis.plot(places, fast, "s-", label="fast, transistors")
+    axis.plot(places, rise, "^-", label="record, +5 mV step, transistors")
+    axis.plot(places, fall, "v-", label="record, -5 mV step, transistors")
+    axis.plot(places, row, "o", markerfacecolor="none", markersize=10, color="k", label="row figure, sign nearer a bound")
+    axis.plot(places, fast, "s-", label="fast, sign nearer a bound, transistors")
     axis.plot(places, model_record, "x--", label="record, model")
     axis.plot(places, model_fast, "+--", label="fast, model")
     for bound in GAIN_LIMITS_DB:

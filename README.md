@@ -20,13 +20,17 @@ each result onto its own hold capacitor and returns eight held channels at 40 kS
 ## Results
 
 The tables below were written by `sim/results_table.py` from the `spec/values.csv` files of the
-clean-clone run of `.ci/run` on main at commit 5b35eac (2026-12-22, 8 cores, empty HOME), which ran
-`signoff run` on both configurations. The commits after it change only documents. Both runs end in
+clean-clone run of `.ci/run` on main at commit 6031aa7 (2026-12-22, 8 cores, empty HOME), which ran
+`signoff run` on both configurations. The commits after it change only documents and the datasheet's
+generators. Both runs end in
 SIGNOFF PASS. The column's rows run the schematic of every block with the integrator core extracted from
 its drawn layout (C only); the core's own rows run the extracted core alone. The noise rows are .noise
 estimates of that netlist, folded by the column model through the integration window and the sampling, and
 they exclude the electrode's own thermal noise. The model rows compare the model, built from block
-simulations at each corner, with a record-mode run of the whole column at the same corner. The sequencer's
+simulations at each corner, with a record-mode run of the whole column at the same corner. The power row adds the routed
+sequencer's power (OpenSTA report_power with the activity of its own gate-level run) to a record frame of
+the transistors. The gain rows step one channel up and one down by 5 mV and read the sign nearer a bound of
+the window, and both signs keep at least 0.54 dB inside it. The sequencer's
 rows come from its testbench and reset test in Icarus and from its run through the kit's stock OpenROAD
 flow, timed in OpenSTA at the slow and at the fast corner with a 5% derate. One item stays open on
 `signoff/pending`, the VRST part of the record-mode noise at ss_hot against its budget line, which no row
@@ -35,64 +39,65 @@ minimum, typical and maximum.
 
 | row | limit | worst | corner | source | run |
 |---|---|---|---|---|---|
-| gain_record | at least 17 and at most 22 dB | 17.53 | ss_hot | schematic, extracted core | clean-clone CI run at 5b35eac |
-| gain_fast_match | at most 0.3 dB | 0.1758 | ss_hot | schematic, extracted core | clean-clone CI run at 5b35eac |
-| noise_record | at most 15 uVrms | 11.11 | ss_hot | schematic, extracted core .noise folded by the model | clean-clone CI run at 5b35eac |
-| noise_fast | at most 20 uVrms | 10.09 | ss_hot | schematic, extracted core .noise folded by the model | clean-clone CI run at 5b35eac |
-| crosstalk | at most -60 dB | -68.06 | ff_hot | schematic, extracted core | clean-clone CI run at 5b35eac |
-| hp_corner | at most 2 Hz | 0.5418 | ff_hot | schematic, extracted core | clean-clone CI run at 5b35eac |
-| power | at most 130 uW | 129 | tt | schematic, extracted core | clean-clone CI run at 5b35eac |
-| model_gain | at most 0.5 dB | 0.201 | ff_cold | model | clean-clone CI run at 5b35eac |
-| function_typical | at least 8 channels | 8 | tt | schematic, extracted core | clean-clone CI run at 5b35eac |
-| function | at least 8 channels | 8 | all 5 runs | schematic, extracted core | clean-clone CI run at 5b35eac |
-| function_mismatch | at least 8 channels | 8 | all 5 runs | schematic, extracted core | clean-clone CI run at 5b35eac |
-| buffer_stability | at least 45 deg | 58.43 | ff_hot | schematic, extracted core | clean-clone CI run at 5b35eac |
-| sequencer_bench | at most 0 mismatches | 0 | no corner | RTL in Icarus | clean-clone CI run at 5b35eac |
-| sequencer_reset | at most 0 outputs | 0 | no corner | RTL in Icarus | clean-clone CI run at 5b35eac |
-| flow_route | at most 0 violations | 0 | no corner | routed sequencer (OpenROAD, OpenSTA) | clean-clone CI run at 5b35eac |
-| flow_slack_slow | at least 0 ns | 0.257 | no corner | routed sequencer (OpenROAD, OpenSTA) | clean-clone CI run at 5b35eac |
-| flow_slack_fast | at least 0 ns | 0.1093 | no corner | routed sequencer (OpenROAD, OpenSTA) | clean-clone CI run at 5b35eac |
-| noise_lfp (stretch) | at most 50 uVrms | 32.08 | ff_hot | schematic, extracted core .noise folded by the model | clean-clone CI run at 5b35eac |
-| thd (stretch) | at most -40 dB | -42.8 | ss_cold | model | clean-clone CI run at 5b35eac |
-| headroom_pixel | at least 0.12 V | 0.2633 | ss_hot | schematic, extracted core | clean-clone CI run at 5b35eac |
-| headroom_pixel_crossing | at least 0.12 V | 0.1489 | ss_cold vdd=1.26 | schematic, extracted core | clean-clone CI run at 5b35eac |
-| headroom_cascode | at least 0.12 V | 0.2045 | ss_cold | schematic, extracted core | clean-clone CI run at 5b35eac |
-| headroom_sink | at least 0.25 V | 0.3277 | ff_hot | schematic, extracted core | clean-clone CI run at 5b35eac |
-| headroom_sink_crossing | at least 0.25 V | 0.3278 | ff_hot vdd=1.14 | schematic, extracted core | clean-clone CI run at 5b35eac |
-| pixel_sink_spread (stretch) | at most 228 nA | 131.9 | tt, 3sigma of 5 samples | schematic, extracted core | clean-clone CI run at 5b35eac |
-| gain_spread (stretch) | at most 0.023 sigma/mean | 0.01317 | tt, sigma/mean of 5 samples | schematic, extracted core | clean-clone CI run at 5b35eac |
-| far_channel | at most -60 dB | -65.29 | ss_hot | schematic, extracted core | clean-clone CI run at 5b35eac |
-| power_up_gates | at most 1 mV | 0.4933 | ss_cold | schematic, extracted core | clean-clone CI run at 5b35eac |
-| power_up_channels | at least 8 channels | 8 | ss_cold | schematic, extracted core | clean-clone CI run at 5b35eac |
-| out_int_at_strobe | at most 1 mV | 0.5354 | ff_hot | schematic, extracted core | clean-clone CI run at 5b35eac |
-| out_int_at_strobe_mismatch | at most 1 mV | 0.3859 | tt sample 3 | schematic, extracted core | clean-clone CI run at 5b35eac |
-| vrst_settling | at most 50 ns | 47.5 | ss_hot | schematic, extracted core | clean-clone CI run at 5b35eac |
+| gain_record | at least 17 and at most 22 dB | 17.54 | ss_hot | schematic, extracted core | clean-clone CI run at 6031aa7 |
+| gain_fast_match | at most 0.3 dB | 0.1374 | ss_hot | schematic, extracted core | clean-clone CI run at 6031aa7 |
+| noise_record | at most 15 uVrms | 11.07 | ss_hot | schematic, extracted core .noise folded by the model | clean-clone CI run at 6031aa7 |
+| noise_fast | at most 20 uVrms | 10.09 | ss_hot | schematic, extracted core .noise folded by the model | clean-clone CI run at 6031aa7 |
+| crosstalk | at most -60 dB | -68.81 | ff_cold | schematic, extracted core | clean-clone CI run at 6031aa7 |
+| hp_corner | at most 2 Hz | 0.4295 | ff_hot | schematic, extracted core | clean-clone CI run at 6031aa7 |
+| power | at most 130 uW | 124.5 | tt | schematic, extracted core | clean-clone CI run at 6031aa7 |
+| model_gain | at most 0.5 dB | 0.2667 | ff_hot | model | clean-clone CI run at 6031aa7 |
+| function_typical | at least 8 channels | 8 | tt | schematic, extracted core | clean-clone CI run at 6031aa7 |
+| function | at least 8 channels | 8 | all 5 runs | schematic, extracted core | clean-clone CI run at 6031aa7 |
+| function_mismatch | at least 8 channels | 8 | all 5 runs | schematic, extracted core | clean-clone CI run at 6031aa7 |
+| buffer_stability | at least 45 deg | 50.66 | ff_cold | schematic, extracted core | clean-clone CI run at 6031aa7 |
+| sequencer_bench | at most 0 mismatches | 0 | no corner | RTL in Icarus | clean-clone CI run at 6031aa7 |
+| sequencer_reset | at most 0 outputs | 0 | no corner | RTL in Icarus | clean-clone CI run at 6031aa7 |
+| flow_route | at most 0 violations | 0 | no corner | routed sequencer (OpenROAD, OpenSTA) | clean-clone CI run at 6031aa7 |
+| flow_slack_slow | at least 0 ns | 0.2797 | no corner | routed sequencer (OpenROAD, OpenSTA) | clean-clone CI run at 6031aa7 |
+| flow_slack_fast | at least 0 ns | 0.1185 | no corner | routed sequencer (OpenROAD, OpenSTA) | clean-clone CI run at 6031aa7 |
+| noise_lfp (stretch) | at most 50 uVrms | 30.26 | ff_hot | schematic, extracted core .noise folded by the model | clean-clone CI run at 6031aa7 |
+| thd (stretch) | at most -40 dB | -43.11 | ss_cold | model | clean-clone CI run at 6031aa7 |
+| headroom_pixel | at least 0.12 V | 0.2808 | ss_hot | schematic, extracted core | clean-clone CI run at 6031aa7 |
+| headroom_pixel_crossing | at least 0.12 V | 0.1675 | ss_cold vdd=1.26 | schematic, extracted core | clean-clone CI run at 6031aa7 |
+| headroom_cascode | at least 0.12 V | 0.2139 | ss_cold | schematic, extracted core | clean-clone CI run at 6031aa7 |
+| headroom_sink | at least 0.25 V | 0.3259 | ff_hot | schematic, extracted core | clean-clone CI run at 6031aa7 |
+| headroom_sink_crossing | at least 0.25 V | 0.326 | ff_hot vdd=1.14 | schematic, extracted core | clean-clone CI run at 6031aa7 |
+| pixel_sink_spread (stretch) | at most 228 nA | 197.8 | tt, 3sigma of 5 samples | schematic, extracted core | clean-clone CI run at 6031aa7 |
+| gain_spread (stretch) | at most 0.023 sigma/mean | 0.01286 | tt, sigma/mean of 5 samples | schematic, extracted core | clean-clone CI run at 6031aa7 |
+| far_channel | at most -60 dB | -60.09 | ss_cold | schematic, extracted core | clean-clone CI run at 6031aa7 |
+| far_channel_tone | at most -60 dB | -65.44 | ss_cold | schematic, extracted core | clean-clone CI run at 6031aa7 |
+| power_up_gates | at most 1 mV | 0.5109 | ss_cold | schematic, extracted core | clean-clone CI run at 6031aa7 |
+| power_up_channels | at least 8 channels | 8 | ss_cold | schematic, extracted core | clean-clone CI run at 6031aa7 |
+| out_int_at_strobe | at most 1 mV | 0.5594 | ff_hot | schematic, extracted core | clean-clone CI run at 6031aa7 |
+| out_int_at_strobe_mismatch | at most 1 mV | 0.4043 | tt sample 5 | schematic, extracted core | clean-clone CI run at 6031aa7 |
+| vrst_settling | at most 50 ns | 43.5 | ss_hot | schematic, extracted core | clean-clone CI run at 6031aa7 |
 
 | row | limit | worst | corner | source | run |
 |---|---|---|---|---|---|
-| core_fast_match | at most 0.3 dB | 0.08184 | ff_hot | extracted core | clean-clone CI run at 5b35eac |
-| core_int_fixed | at most 300 fF | 245.9 | ss_cold | extracted core | clean-clone CI run at 5b35eac |
+| core_fast_match | at most 0.3 dB | 0.03622 | ff_cold | extracted core | clean-clone CI run at 6031aa7 |
+| core_int_fixed | at most 300 fF | 255.4 | ss_cold | extracted core | clean-clone CI run at 6031aa7 |
 
-The column's own rows cover headroom at the corners and at two supply crossings, the far-channel residual
-from a block bench, the power-up reset, the settling of OUT_INT and of VRST, and the spread over mismatch
+The column's own rows cover headroom at the corners and at two supply crossings, the far-channel residuals
+of a 500 Hz and a 7.5 kHz tone in the held values of a block bench, the power-up reset, the settling of OUT_INT and of VRST, and the spread over mismatch
 samples (two stretch rows, printed only). `make crossings` runs each block's short bench at the crossings
 that the corners leave out; its record is in doc/design_notes.md.
 
-That run took 1143 s on 8 cores in all, and its simulations added up to 141.5 core-minutes of CPU
-(whole-column benches: column 38.5, gain 34.6, crosstalk 23.7; the far-channel block bench 16.7; the model
-bench 15.1 with its record-mode column run; the drawn core's bench 2.6; the sequencer flow 2.3; everything
-else 8.0), as `sim/cpu_time.py` reads them from each run's own cpu_s figure. The same benches took 110.3
-core-minutes in the signoff run at c7ae37a, so the CPU time of a run moves by about a quarter with the
-machine's load. `.ci/run` prints the same table by bench, their sum, and the CPU time of all its test
-processes, so a 2-core machine needs about four times the wall time.
+That run took 940 s on 8 cores in all, and its simulations added up to 116.3 core-minutes of CPU
+(whole-column benches: column 32.0, gain 25.1, crosstalk 17.3; the far-channel block bench 16.1; the model
+bench 11.2 with its record-mode column run; the power bench 2.9 with its flow; the drawn core's bench 2.4;
+the sequencer flow 2.2; everything else 7.2), as `sim/cpu_time.py` reads them from each run's own cpu_s
+figure. The CPU time of a run moves by about a quarter with the machine's load. `.ci/run` prints the same
+table by bench, their sum, and the CPU time of all its test processes, so a 2-core machine needs about four
+times the wall time.
 
 ![Column at typical](doc/column_waveforms.png) ![Drawn integrator core](doc/integrator_core_layout.png)
 
-The waveform plot comes from `make sim` (schematic, tt): every channel steps at 50 us in record mode, MODE
+The waveform plot comes from `make sim` with the cells of 6031aa7 (schematic, tt): every channel steps at 50 us in record mode, MODE
 rises at 55 us and the column changes to fast mode at the next frame start (76 us), and the channels step
 again at 101 us. OUT_INT shows each pixel's integration in turn. The layout plot is the drawn integrator
-core (`make layout`, then `layout/plot.py`): the 2 by 2 common-centroid Ci above, the switches and the INT
-spine in the middle, and the eight hold capacitors with a dummy at each end below.
+core (`make layout`, then `make plot`, with TopMetal1 coloured by net): the 2 by 2 common-centroid Ci above
+with its diagonal units on one net, the switches and the INT spine in the middle, and the eight hold capacitors with a dummy at each end below.
 
 ## Ports
 
@@ -113,9 +118,9 @@ spine in the middle, and the eight hold capacitors with a dummy at each end belo
 | VSS | ground | 0 | |
 
 Output offsets are untrimmed. Each channel's output keeps 9.0% of its previous sample in record mode and
-16.5% in fast mode (model block simulations of the extracted core, clean-clone CI run at 5b35eac), so a step
-settles to 0.1% three record frames or four fast frames later. Record-mode power at tt is 129.0 uW against the specification's
-130 uW (schematic with the extracted core, clean-clone CI run at 5b35eac).
+16.5% in fast mode (model block simulations of the extracted core, clean-clone CI run at 6031aa7), so a step
+settles to 0.1% three record frames or four fast frames later. Record-mode power at tt is 124.5 uW against
+the specification's 130 uW, with the routed sequencer counted (power bench, clean-clone CI run at 6031aa7).
 
 ## Use
 
