@@ -286,3 +286,143 @@ clean-clone CI run at 5b35eac unless a row names another run.
      - None; the model's figures are estimates and are printed, not judged.
      - model bench (crosstalk figures); rows crosstalk and far_channel
      - Not traced. The rows on the transistors are met (-68.1 and -65.3 dB)
+
+Review after the column was built
+=================================
+
+The landed column was read by three reviewers with no part in it (netlists and benches, the drawn core and
+its extraction, the model and documents), and cases were run outside the project's benches. The table keeps
+the findings on the landed design (R14 to R20, R26 to R28) and the minor ones. R21 to R25 review the plan of
+the calibration path through the select lines, which is not built yet. Results are from the clean-clone CI
+run at 6031aa7 (schematic with the extracted core) unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 15 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in this design
+     - Covered by
+     - Result
+   * - R14
+     - The power row left out the sequencer, a d_cosim model behind ideal bridges; the routed sequencer drew
+       18.7 uW, near 148 uW for the column.
+     - serious
+     - The row reads power.column_uw from the power bench: the stock flow, a gate-level run of the routed
+       netlist through two record frames, report_power with that activity, and a record frame of the
+       transistors at tt. The sequencer keeps its state on rising edges behind hand-instantiated clock
+       gates (48 flops, buf_2 clock tree), and the base gave up about 10 uW.
+     - row power (power bench at tt)
+     - Fixed: 124.46 uW at tt, of which 5.67 uW is the sequencer (report_power, typical Liberty)
+   * - R15
+     - 13 of 29 single-line mutants of the model survived its tests.
+     - serious
+     - Known-answer tests of gains(), parameters() on synthetic block files, the LFP figure, sampled_tone with
+       a wide window and the far-channel worst pick in both orders. The 29 mutants are patches under
+       tests/cases/mutants with a runner (`make mutants`).
+     - pytest; `make mutants` (outside CI)
+     - Fixed: 29 of 29 mutants killed, none survive (`make mutants` at b2b75a1)
+   * - R16
+     - Plots and the records table carried a run label of a run that did not make them, and the Ci ratio came
+       from no run.
+     - serious
+     - Every figure, table and plot names the run whose outputs make it again, and the plots were
+       regenerated from the run they name. The layout plot is drawn from the built GDS by `make plot`, with
+       TopMetal1 coloured by net.
+     - README, datasheet and this table
+     - Fixed: the README and datasheet tables and the gain, noise and frequency-response plots were written from the clean-clone CI run at 6031aa7, the waveform and sine figures from make sim and make sine with the same cells; the Ci ratio reads 1.990 to 1.991 in that run's model bench
+   * - R17
+     - The 1 Hz to 1 kHz figure scaled the VRST and buffer parts as white; fast mode took half the record Ci;
+       the buffer part ignored the buffer gain and the hold memory.
+     - serious
+     - Each part is folded from its own spectrum over the band; fast mode uses the measured Ci with HALF open;
+       the buffer part is referred through the buffer gain and the memory response.
+     - noise bench (rows noise_record, noise_fast, noise_lfp)
+     - Fixed: record-mode noise 11.07 uVrms and fast-mode 10.09 uVrms at worst (ss_hot); the 1 Hz to 1 kHz figure 30.26 uVrms at worst (ff_hot) and 21.15 uVrms at tt
+   * - R18
+     - No row saw coupling that rides on VRST or grows with the sample-to-sample change.
+     - serious
+     - The far-channel bench reads each hold node against VSS after its own sample with the sampling
+       switches running, and adds a full-scale 7.5 kHz tone in pixel 3. The crosstalk deck was run at ff_hot
+       with no input and at reltol 1e-4 (design notes, Crosstalk solver floor and start-up drift).
+     - rows far_channel and far_channel_tone; row crosstalk
+     - Fixed: 500 Hz residual -60.09 dB at worst (ss_cold, slot 7) and 7.5 kHz residual -65.44 dB at worst (ss_cold); the slot-7 figure is met by 0.09 dB and comes from the integration while pixel 3 carries the 7.5 kHz tone, untraced (design notes, Far channels: the 500 Hz tone in pixel 3's slots). The solver floor is a few microvolts (about -84 dB); the crosstalk bench's step run
+       cancels part of a 30 uV start-up drift, and against a quiet run the next channel reads -65.1 dB at
+       ff_hot (runs by hand on copies of the ff_hot deck with the cells of ae07118 and a core GDS from before the Ci trim, reltol 1e-3 and 1e-4)
+   * - R19
+     - VRST settling was measured against its own end point; the lead network left a 0.5 us tail.
+     - serious
+     - The bench settles against VRST before the kick and prints the error at the sample instant. The
+       follower runs at 13 uA with a 24u/1u input device, 240 kOhm on 2 pF at D and 6 pF of decoupling.
+     - row vrst_settling
+     - Fixed: 31.3 to 43.5 ns over the corners (worst ss_hot) against 50 ns, and 31 to 107 uV at the sample instant (worst ff_hot); the bare VRST loop keeps 50.7 degrees at ff_cold. The VRST noise part rose to 4.67 uVrms at ss_hot (budget line, listed)
+   * - R20
+     - The Ci halves were about 1% apart and nothing guarded the centroid.
+     - serious
+     - CIB's units are trimmed to 50.13 um and the Ci feeds are 20 um apart. tests/drawn_core.py reads the
+       extracted netlist and the GDS after the sign-off: cross-quad units, halves within 0.2%, INT into each
+       hold node under 0.5 fF, hold-node spread.
+     - row core_fast_match; tests/drawn_core.py in CI
+     - Fixed: halves 7611.6 and 7610.4 fF in the extracted core, INT into any hold node 0.084 fF at most; core_fast_match 0.036 dB at worst (ff_cold), core_int_fixed 255 fF; tests/drawn_core.py passed (6 checks)
+   * - R21 to R25
+     - The calibration plan: prediction error from the hold memory, G on C1's bottom plate, the sequencer's
+       power, the power bench's inputs (R24, built here) and the CPU time of a calibration row.
+     - serious
+     - R23 and R24 are built here (R14). The calibration path itself is not built yet.
+     - none yet
+     - Open with the calibration path
+   * - R26
+     - The gain row read one step sign; the falling sign read 17.10 dB at ss_hot, 0.10 dB inside the window.
+     - serious
+     - The gain bench steps channel 4 by +5 mV and channel 5 by -5 mV and prints the sign nearer a bound and
+       the worse fast match. M1 runs at 4.35 uA on 34.4 um, which lifts the gain 0.4 dB and narrows the span
+       over signs and corners from 3.99 to about 3.9 dB.
+     - rows gain_record and gain_fast_match
+     - Fixed: 17.54 dB (-5 mV step, ss_hot) to 21.41 dB (+5 mV step, ff_cold), 0.54 and 0.59 dB inside the window; fast match 0.137 dB at worst (ss_hot)
+   * - R27
+     - The pixel high-pass corner stayed above 2 Hz for about 170 us after each RST_N release.
+     - serious
+     - The recovery bench reads the corner at seven VPR line deficits and the deficit after a 200 us reset,
+       and prints the time above 2 Hz; the datasheet states it. No simple recharge shortens it (design
+       notes, Pixel recovery after reset).
+     - recovery bench at every corner (printed, no row)
+     - Stated: 114 to 134 us above 2 Hz after a 200 us reset over the five corners (make recovery with the cells of 6031aa7); not shortened (listed as a find in the design notes)
+   * - R28
+     - The datasheet gave no frequency response, and a reset drops every held output.
+     - moderate
+     - The model gives the record and fast response from 1 Hz to 10 kHz with a transistor point at 7.5 kHz
+       (benches/sine.sp, outside CI); the datasheet's reset section states both reset behaviours.
+     - model bench; `make frequency-response`; `make sine`
+     - Fixed: model 19.75 dB at 1.25 kHz and 19.22 dB at 7.5 kHz at tt (clean-clone CI run at 6031aa7); transistors 19.21 dB at 7.5 kHz (make sine with the same cells)
+   * - minor
+     - Comment figures: the OUT_INT stage's time constants, xrbf and xrz, the reset switch; KLU in the notes;
+       method=gear in the configuration against trap in the decks; three fast frames to 0.1%.
+     - minor
+     - OUT_INT comments give 17 and 13 ns from an op at tt. xrbf and xrz give the model's 880 and 82 kOhm and
+       the PCell formula's 800 and 74 kOhm (the review's 0.73 MOhm and 68 kOhm leave out the line-width delta).
+       The reset switch's 801 Ohm at ss_cold holds (DC sweep); the notes' 70 to 215 Ohm is now 54 to 195 Ohm at tt.
+       The notes say when KLU was dropped, the configuration says the decks run trap, and the README says four
+       fast frames.
+     - cells' comments, design notes, README
+     - Fixed
+   * - minor
+     - The paired select capacitors, B's on-level, the A/B overlap step and VCAL's charge (calibration plan).
+     - minor
+     - Not built yet.
+     - none yet
+     - Open with the calibration path
+   * - minor
+     - The committed core plot predated the narrow sampling PMOS and showed neither the cross-quad nor the
+       dummies.
+     - minor
+     - `make plot` draws it from the built GDS with TopMetal1 by net.
+     - doc/integrator_core_layout.png
+     - Fixed
+   * - minor
+     - Fast-mode noise took half the record Ci, and the buffer part left out the buffer gain and memory.
+     - minor
+     - See R17.
+     - noise bench
+     - Fixed

@@ -610,7 +610,8 @@ Ci trim (see below).
 
 ## Crosstalk solver floor and start-up drift
 
-Run by hand on copies of the crosstalk bench's ff_hot deck (schematic with the extracted core):
+Run by hand on copies of the crosstalk bench's ff_hot deck (schematic with the extracted core, cells of
+ae07118 and a core GDS from before the Ci trim):
 
 | run | channel 3 change | channel 4 change | channel 5 change |
 |---|---|---|---|
