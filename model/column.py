@@ -45,11 +45,7 @@ def pixel_transfer(path):
 
 def gate_share(path):
     """Gate voltage per volt at the electrode node, at the probe frequency of the input AC run."""
-    data = noise.read_table(path, 6)
-    gate, electrode = complex(data[0, 1], data[0, 2]), complex(data[0, 4], data[0, 5])
-    if abs(electrode) == 0:
-        raise RuntimeError(f"{path}: the electrode node carries no signal")
-    share = gate / electrode
+    share = noise.point_ratio(path, "electrode node")
     if not 0.5 < share.real < 1.0:
         raise RuntimeError(f"{path}: gate share {share:.4g} is not a capacitive divider")
     return abs(share)

@@ -63,6 +63,17 @@ def read_table(path, width):
     return data
 
 
+def point_ratio(path, name, frequency=None):
+    """The first complex vector over the second at the one point of a wrdata file of two complex AC vectors."""
+    data = read_table(path, 6)
+    if frequency is not None and (data.shape[0] != 1 or abs(data[0, 0] - frequency) > 1e-6 * frequency):
+        raise RuntimeError(f"{path} is not one point at {frequency:.4g} Hz")
+    numerator, denominator = complex(data[0, 1], data[0, 2]), complex(data[0, 4], data[0, 5])
+    if abs(denominator) == 0:
+        raise RuntimeError(f"{path}: the {name} carries no signal")
+    return numerator / denominator
+
+
 def spectrum(path, column=1, columns=1):
     """Frequency and one-sided PSD (V^2/Hz) from a wrdata file of noise densities in V/sqrt(Hz)."""
     data = read_table(path, 2 * columns)
@@ -216,13 +227,7 @@ def probe_capacitance(path, frequency=PROBE_HZ):
 
 def follower_gain(path, frequency=PROBE_HZ):
     """Small-signal gain of the quiet buffer copy, from one AC point of its output and input."""
-    data = read_table(path, 6)
-    if data.shape[0] != 1 or abs(data[0, 0] - frequency) > 1e-6 * frequency:
-        raise RuntimeError(f"{path} is not one point at {frequency:.4g} Hz")
-    output, input_ = complex(data[0, 1], data[0, 2]), complex(data[0, 4], data[0, 5])
-    if abs(input_) == 0:
-        raise RuntimeError(f"{path}: the buffer input carries no signal")
-    gain = output / input_
+    gain = point_ratio(path, "buffer input", frequency)
     if not 0.5 < gain.real < 1.05:
         raise RuntimeError(f"{path}: buffer gain {gain:.4g} is not a follower's")
     return abs(gain)
