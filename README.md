@@ -21,8 +21,9 @@ each result onto its own hold capacitor and returns eight held channels at 40 kS
 
 The tables below were written by `sim/results_table.py` from the `spec/values.csv` files of the
 clean-clone run of `.ci/run` on main at commit 6031aa7 (2026-12-22, 8 cores, empty HOME), which ran
-`signoff run` on both configurations. The commits after it change only documents and the datasheet's
-generators. Both runs end in
+`signoff run` on both configurations. The commits after it change documents, the datasheet's generators
+and one reader of the model; a clean-clone run at d66f33d (955 s, 118.1 core-minutes) wrote the same
+values.csv to every printed digit. Both runs end in
 SIGNOFF PASS. The column's rows run the schematic of every block with the integrator core extracted from
 its drawn layout (C only); the core's own rows run the extracted core alone. The noise rows are .noise
 estimates of that netlist, folded by the column model through the integration window and the sampling, and
