@@ -7,7 +7,7 @@ xn2 VC2 IREF VSS VSS sg13_hv_nmos w=1.8u l=8u ng=1 ; 0.5 uA
 xn3 VBP IREF VSS VSS sg13_hv_nmos w=3.6u l=8u ng=1 ; 1 uA
 
 * PIXEL REPLICA, VB
-* M1 at 1 uA of the pixel's 4.4 uA and M2 at a quarter of the pixel width, M1 held at the pixel's VSD.
+* M1 at a 4.4th of the pixel width and 1 uA, M2 at a quarter of the pixel width, M1 held at the pixel's VSD.
 * At half the current the narrow replica set the pixels 6% low.
 xp1 P1 VB VDDP VDDP sg13_hv_pmos w=7.955u l=1.1u ng=1
 xp2 VB VC2 P1 VDDP sg13_hv_pmos w=6.5u l=0.45u ng=1

@@ -323,7 +323,7 @@ run at 6031aa7 (schematic with the extracted core) unless a row names another ru
        a wide window and the far-channel worst pick in both orders. The 29 mutants are patches under
        tests/cases/mutants with a runner (`make mutants`).
      - pytest; `make mutants` (outside CI)
-     - Fixed: 29 of 29 mutants killed, none survive (`make mutants` at b2b75a1)
+     - Fixed: 29 of 29 mutants killed, none survive (`make mutants` at b2b75a1, and again at d66f33d after the mutants were rewritten to moved lines)
    * - R16
      - Plots and the records table carried a run label of a run that did not make them, and the Ci ratio came
        from no run.

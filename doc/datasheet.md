@@ -162,7 +162,8 @@ after the second rising edge of CLK, always in record mode, and samples channel 
 
 Two things follow a reset:
 - While RST_N is low the sequencer holds its all-zero state, which closes all eight sample switches on the
-  reset Ci, so every output goes to the level of a channel with no signal (about 0.35 V at tt) for the reset.
+  reset Ci, so every output goes to the buffered reset level of INT for the reset, near the level of a
+  channel with no signal (0.36 V at tt, column bench, clean-clone CI run at 6031aa7).
   Each channel takes its signal again at its first sample after release, and the hold memory carries 9% of
   the reset level into that sample, so a channel settles to 0.1% over three record frames.
 - RST_N pulls the pseudo-resistor line VPR to VSS, and after release the line recharges through its

@@ -636,6 +636,9 @@ ae07118 and a core GDS from before the Ci trim):
   corner at seven line deficits and the deficit after a 200 us reset. The corner stays above 2 Hz for
   116 us at tt, 126 us at ss_cold and 133 us at ff_hot, and starts near 3 Hz per 20 mV of deficit above
   100 mV.
+- **The first recovery bench stopped at ss_hot.** It read the corner at deficits up to 120 mV, where ss_hot
+  gives only 1.3 Hz, so it found no 2 Hz crossing and failed. It now reads ten deficits up to 180 mV, and
+  ss_hot crosses 2 Hz at 141 mV.
 - A larger replica does not shorten it, because its own gate capacitance grows with its fingers, and a
   buffer from the replica to the line needs a timer to hand over without a step. The time is stated in the
   datasheet instead.
