@@ -109,8 +109,8 @@ with its diagonal units on one net, the switches and the INT spine in the middle
 | CLK | in | 0 / VDD, 3.2 MHz | clock, both edges used |
 | MODE | in | 0 / VDD | 0 record (40 kS/s a channel), 1 fast (80 kS/s); taken at the next frame start |
 | RST_N | in | 0 / VDD | reset, active low: the sequencer, and the pixel and sink-filter pseudo-resistor lines (hold it low for 200 us after power-up) |
-| OUT1..OUT8 | out | about 0.1 to 0.6 V | held channel voltages, inverting (a rising electrode voltage lowers OUT) |
-| OUT_INT | out | same | the integrator value while it holds |
+| OUT1..OUT8 | out | about 0.1 to 0.6 V | held channel voltages, inverting (a rising electrode voltage lowers OUT), each into at most 2 pF and at least 10 MOhm |
+| OUT_INT | out | same | the integrator value while it holds, into at most 2 pF and at least 10 MOhm |
 | STROBE | out | 0 / VDD | high during each sample phase; its falling edge is the sampling point of OUT_INT |
 | FRAME | out | 0 / VDD | high during pixel 1's slot |
 | VDDP | supply | 1.68 to 1.89 V | pixel top rail |

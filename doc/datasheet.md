@@ -31,8 +31,8 @@ Fast mode halves both the window and Ci, which keeps the gain of record mode. Ou
 | CLK | in | 0 / VDD, 3.2 MHz | clock, both edges used |
 | MODE | in | 0 / VDD | 0 record, 1 fast, taken at the next frame start |
 | RST_N | in | 0 / VDD | reset, active low, of the sequencer and of the pixel and sink-filter pseudo-resistor lines |
-| OUT1..OUT8 | out | about 0.1 to 0.6 V | held channel voltages, inverting (a rising electrode voltage lowers OUT) |
-| OUT_INT | out | same | the integrator value while it holds |
+| OUT1..OUT8 | out | about 0.1 to 0.6 V | held channel voltages, inverting (a rising electrode voltage lowers OUT), each into at most 2 pF and at least 10 MOhm |
+| OUT_INT | out | same | the integrator value while it holds, into at most 2 pF and at least 10 MOhm |
 | STROBE | out | 0 / VDD | high during each sample phase, OUT_INT is valid at its falling edge |
 | FRAME | out | 0 / VDD | high during pixel 1's slot |
 | VDDP | supply | 1.68 to 1.89 V | pixel top rail |
@@ -51,13 +51,16 @@ Fast mode halves both the window and Ci, which keeps the gain of record mode. Ou
 | CLK frequency | | 3.2 | | MHz |
 | input, each electrode | | | 10 | mVpp |
 | electrode interface offset | | 300 | | mV |
-| load on each OUT and on OUT_INT | | 2 pF and 10 MOhm | | |
+| load on each OUT and on OUT_INT | 10 MOhm | | 2 pF | |
 | RST_N low after the supplies settle | 200 | | | us |
 
 The characteristics hold with each electrode behind 10 kOhm of spreading resistance and 1 nF of double layer
 in parallel with 1 GOhm, the eight electrodes returned to one tissue node and a reference electrode of the
 same form to VSS. The shank wire is 2 kOhm and 4 pF, and VDDP reaches the pixels through a shared 4.4 Ohm
 section with 0.5 Ohm taps.
+
+The output followers are shown stable only into 2 pF in parallel with 10 MOhm (buffer bench), so a larger
+load, such as an ADC input or a pad, must be driven through a buffer of its own.
 
 ## Electrical characteristics
 
@@ -311,8 +314,9 @@ Each channel's output follows its hold capacitor through its buffer, which settl
 pedestal with a slow tail. With the earlier 2 uA buffers it was still 0.13 mV short 0.65 us after the sample
 at ff_hot and settled 3 us after it (crosstalk deck at ff_hot by hand, 2026-12-22); this was not run again
 on the 1 uA buffers, so outputs should be read 3 us or more after their own sample and the tail figure
-re-measured. From 3 us after a sample to just before the next one a held channel moves by -4.7 to +40.3 uV
-(crosstalk bench droop_uv, clean-clone CI run at 6031aa7).
+re-measured. Channel 8 moves by -4.7 to +40.3 uV from 3 us after its sample to 1.2 us before the next frame
+start (crosstalk bench droop_uv, clean-clone CI run at 6031aa7). Other channels and other held levels move
+somewhat more over the same time, and so does a reading taken later in the hold time.
 
 ## Open items
 
