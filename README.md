@@ -33,9 +33,10 @@ sequencer's power (OpenSTA report_power with the activity of its own gate-level 
 the transistors. The gain rows step one channel up and one down by 5 mV and read the sign nearer a bound of
 the window, and both signs keep at least 0.54 dB inside it. The sequencer's
 rows come from its testbench and reset test in Icarus and from its run through the kit's stock OpenROAD
-flow, timed in OpenSTA at the slow and at the fast corner with a 5% derate. One item stays open on
-`signoff/pending`, the VRST part of the record-mode noise at ss_hot against its budget line, which no row
-of the specification fails on. The [datasheet](doc/datasheet.md) gives every characteristic with its
+flow, timed in OpenSTA at the slow and at the fast corner with a 5% derate. Two items stay open on
+`signoff/pending`. The VRST part of the record-mode noise at ss_hot misses its budget line, which no row
+of the specification fails on. The pixel is not drawn yet, so the locked row on the extracted pixel alone
+(pixel_hp_corner) has no configuration and is not run. The [datasheet](doc/datasheet.md) gives every characteristic with its
 minimum, typical and maximum.
 
 | row | limit | worst | corner | source | run |

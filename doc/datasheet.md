@@ -320,7 +320,9 @@ somewhat more over the same time, and so does a reading taken later in the hold 
 
 ## Open items
 
-One item stays on `signoff/pending`, and no row of the specification fails on it. The VRST part of the
+Two items stay on `signoff/pending`. The pixel is not drawn yet, so the high-pass corner of the extracted
+pixel alone is not run, and the corner given above is that of the schematic pixel. No row of the
+specification fails on the other item. The VRST part of the
 record-mode noise is 4.67 uVrms at ss_hot against its 4.0 uVrms budget line, while the total record-mode noise
 is 11.07 uVrms against 15 uVrms (clean-clone CI run at 6031aa7). Five recorded attempts are listed there, and closing it needs about
 twice the VRST follower's current, which the 130 uW limit does not leave.
