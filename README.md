@@ -33,10 +33,11 @@ sequencer's power (OpenSTA report_power with the activity of its own gate-level 
 the transistors. The gain rows step one channel up and one down by 5 mV and read the sign nearer a bound of
 the window, and both signs keep at least 0.54 dB inside it. The sequencer's
 rows come from its testbench and reset test in Icarus and from its run through the kit's stock OpenROAD
-flow, timed in OpenSTA at the slow and at the fast corner with a 5% derate. Two items stay open on
-`signoff/pending`. The VRST part of the record-mode noise at ss_hot misses its budget line, which no row
-of the specification fails on. The pixel is not drawn yet, so the locked row on the extracted pixel alone
-(pixel_hp_corner) has no configuration and is not run. The [datasheet](doc/datasheet.md) gives every characteristic with its
+flow, timed in OpenSTA at the slow and at the fast corner with a 5% derate. Three items stay open on
+`signoff/pending`. The VRST part of the record-mode noise at ss_hot misses its budget line, which no row of
+the specification fails on. The pixel is not drawn yet, so the locked row on the extracted pixel alone
+(pixel_hp_corner) has no configuration and is not run. CI's simulation CPU time was over its budget on a
+slower host (see below). The [datasheet](doc/datasheet.md) gives every characteristic with its
 minimum, typical and maximum.
 
 | row | limit | worst | corner | source | run |
@@ -89,9 +90,12 @@ That run took 940 s on 8 cores in all, and its simulations added up to 116.3 cor
 (whole-column benches: column 32.0, gain 25.1, crosstalk 17.3; the far-channel block bench 16.1; the model
 bench 11.2 with its record-mode column run; the power bench 2.9 with its flow; the drawn core's bench 2.4;
 the sequencer flow 2.2; everything else 7.2), as `sim/cpu_time.py` reads them from each run's own cpu_s
-figure. The CPU time of a run moves by about a quarter with the machine's load. `.ci/run` prints the same
-table by bench, their sum, and the CPU time of all its test processes, so a 2-core machine needs about four
-times the wall time.
+figure. The CPU time of a run moves by about a quarter with the machine's load, and more with the host. A
+clean-clone run at 8e2e33e (2026-12-23, 8 cores at 2.0 GHz, empty HOME) wrote the same values.csv but took
+2132 s and 264.3 core-minutes, with the whole-column benches 2.1 to 2.5 times slower. That is over the project's budget
+of 150 core-minutes, and on 2 such cores CI would need about 132 minutes, so the item stays on
+`signoff/pending`. `.ci/run` prints the same table by bench, their sum, and the CPU time of all its test
+processes, so a 2-core machine needs about four times the wall time.
 
 ![Column at typical](doc/column_waveforms.png) ![Drawn integrator core](doc/integrator_core_layout.png)
 

@@ -59,8 +59,8 @@ in parallel with 1 GOhm, the eight electrodes returned to one tissue node and a 
 same form to VSS. The shank wire is 2 kOhm and 4 pF, and VDDP reaches the pixels through a shared 4.4 Ohm
 section with 0.5 Ohm taps.
 
-The output followers are shown stable only into 2 pF in parallel with 10 MOhm (buffer bench), so a larger
-load, such as an ADC input or a pad, must be driven through a buffer of its own.
+The output followers are shown stable only into the load above (buffer bench), so a larger load, such as an
+ADC input or a pad, must be driven through a buffer of its own.
 
 ## Electrical characteristics
 
@@ -320,10 +320,9 @@ somewhat more over the same time, and so does a reading taken later in the hold 
 
 ## Open items
 
-Two items stay on `signoff/pending`. The pixel is not drawn yet, so the high-pass corner of the extracted
-pixel alone is not run, and the corner given above is that of the schematic pixel. No row of the
-specification fails on the other item. The VRST part of the
-record-mode noise is 4.67 uVrms at ss_hot against its 4.0 uVrms budget line, while the total record-mode noise
+Two items of the design stay on `signoff/pending`. The pixel is not drawn yet, so the high-pass corner of
+the extracted pixel alone is not run, and the corner given above is that of the schematic pixel. The other
+item fails no row of the specification. The VRST part of the record-mode noise is 4.67 uVrms at ss_hot against its 4.0 uVrms budget line, while the total record-mode noise
 is 11.07 uVrms against 15 uVrms (clean-clone CI run at 6031aa7). Five recorded attempts are listed there, and closing it needs about
 twice the VRST follower's current, which the 130 uW limit does not leave.
 
