@@ -51,7 +51,7 @@ build/spice/.spiceinit:
 
 sim: rtl $(PYTHON) build/spice/.spiceinit
 	rm -rf build/sim && mkdir -p build/sim
-	$(PYTHON) sim/by_hand.py benches/column.sp build/sim/column.sp --corner tt
+	$(PYTHON) -m sim.by_hand benches/column.sp build/sim/column.sp --corner tt
 	cd build/sim && SPICE_USERINIT_DIR=$(ROOT)/build/spice ngspice -b column.sp > column.log 2>&1 || { tail -20 column.log; exit 1; }
 	grep -E '^(channels_ok|power_uw|gain_|out_int_)' build/sim/column.log || true
 	$(PYTHON) -m model.plots build/sim doc/column_waveforms.png
@@ -111,7 +111,7 @@ frequency-response: $(PYTHON)
 # outside CI; about 11 CPU minutes at tt.
 sine: rtl $(PYTHON) build/spice/.spiceinit
 	rm -rf build/sine && mkdir -p build/sine
-	$(PYTHON) sim/by_hand.py benches/sine.sp build/sine/sine.sp --corner tt
+	$(PYTHON) -m sim.by_hand benches/sine.sp build/sine/sine.sp --corner tt
 	cd build/sine && SPICE_USERINIT_DIR=$(ROOT)/build/spice ngspice -b sine.sp > sine.log 2>&1 || { tail -20 sine.log; exit 1; }
 	$(PYTHON) -m model.sine build/sine "make sine at $$(git describe --always --dirty), tt" > build/sine/sine.txt
 	cat build/sine/sine.txt

@@ -1,9 +1,11 @@
 import os
+import re
 import resource
 import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+COSIM_IMAGE = re.compile(r'sim_args=\["([^"]+)"\]')
 
 
 def corner_files():
@@ -19,19 +21,35 @@ def deck_text(title, header, netlist, body, control):
     return f"* {title}\n.include {netlist}\n{body}\n.include {header}\n.control\n{control}\n.endc\n.end\n"
 
 
+def link_cosim(text, folder):
+    """Deck text whose d_cosim images are named by a lower-case link in folder. ngspice lowercases the
+    netlist, sim_args too, so an image under a path with capitals would not be found."""
+    def link(match):
+        image = Path(match.group(1))
+        if not image.is_absolute():
+            return match.group(0)
+        local = Path(folder) / image.name.lower()
+        local.unlink(missing_ok=True)
+        local.symlink_to(image.resolve())
+        return f'sim_args=["./{local.name}"]'
+    return COSIM_IMAGE.sub(link, text)
+
+
 def run(folder, name, text, written=()):
-    """Runs one deck in folder and returns its log. Fails on an ngspice error, a missing output file or an
-    operating point that only the transient fallback found."""
+    """Runs one deck in folder and returns its log. Fails on an ngspice error, a d_cosim image that did not
+    load, a missing output file or an operating point that only the transient fallback found."""
     folder = Path(folder)
     for old in written:
         (folder / old).unlink(missing_ok=True)
     deck = folder / f"{name}.sp"
-    deck.write_text(text)
+    deck.write_text(link_cosim(text, folder))
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
         raise RuntimeError(f"ngspice failed on {name} (exit {done.returncode}); see {folder / name}.log")
+    if "mismatched XSPICE/co-simulator" in log:
+        raise RuntimeError(f"{name}: a d_cosim image did not load; see {folder / name}.log")
     if "Transient op" in log:
         raise RuntimeError(f"{name}: the operating point converged only through ngspice's transient fallback")
     for line in log.splitlines():

@@ -2,6 +2,8 @@ import argparse
 import tomllib
 from pathlib import Path
 
+from model.spice import link_cosim
+
 ROOT = Path(__file__).resolve().parent.parent
 SECTIONS = {"cornerMOSlv.lib": "mos_{process}", "cornerMOShv.lib": "mos_{process}",
             "cornerCAP.lib": "cap_{cap}", "cornerRES.lib": "res_{res}"}
@@ -51,7 +53,8 @@ def main():
     parser.add_argument("out")
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
-    Path(args.out).write_text(deck(args.bench, args.corner))
+    out = Path(args.out)
+    out.write_text(link_cosim(deck(args.bench, args.corner), out.parent))
 
 
 if __name__ == "__main__":

@@ -653,3 +653,19 @@ ae07118 and a core GDS from before the Ci trim):
   less outside slot 1, and the sink gate at -105 dB or less. Without the 7.5 kHz tone slot 7 reads -68.3 dB
   at tt. The growth over pixel 3's slots while it carries a full-scale tone is not traced.
 
+
+## Sequencer image under a path with capitals
+
+- **A clean-clone CI run at 3e75536 failed the model and power rows.** It was cloned into a folder that
+  mktemp named with capitals, and every deck that the project's own commands wrote (the model's record run
+  at five corners and the power bench's record frame) ran with no sequencer: ngspice warned "mismatched
+  XSPICE/co-simulator input counts: 3/0", and the first frame measurement found no FRAME edge.
+- ngspice lowercases the netlist, and with it the d_cosim sim_args path that those commands spelled out
+  from $ROOT, so Icarus was handed a folder that does not exist. A copy of the image under the lower-cased
+  path made the same deck load (run by hand, 2026-12-23). signoff's own benches were not hit, because it
+  names the image by a lower-case link in each run folder.
+- **Fix: the decks that the project writes name the image the same way,** by a lower-case link in the run
+  folder (`model/spice.py`, used by the command benches and by `make sim` and `make sine`). A run whose log
+  carries that warning now fails at once with its cause. An image that did not load also made short decks
+  hang at the end in 6 of 11 runs by hand, so the unit test of that failure reads a given log
+  instead of running one.
